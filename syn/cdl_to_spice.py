@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Turn OpenROAD's CDL of the sequencer into an ngspice subcircuit with its supplies as ports."""
+"""Turn OpenROAD's CDL of the sequencer into an ngspice subcircuit with its supplies as ports.
+
+The kit's cells that it uses are copied after it, so a deck parses a few dozen cells and not the
+whole library.
+"""
 import re
 import sys
 from pathlib import Path
@@ -35,11 +39,33 @@ def convert(text, source):
     return header + "\n".join(lines) + "\n"
 
 
+def kit_cells(netlist, library, source):
+    used = sorted({words[-1] for words in (line.split() for line in netlist.splitlines())
+                   if words and words[0][0] in "Xx"})
+    blocks = {}
+    name = None
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1]
+            blocks[name] = []
+        if name:
+            blocks[name].append(line)
+        if words and words[0].lower() == ".ends":
+            name = None
+    missing = [cell for cell in used if cell not in blocks]
+    if missing:
+        raise SystemExit(f"{source}: cells not in {library}: {missing}")
+    return "".join("\n".join(blocks[cell]) + "\n" for cell in used)
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: cdl_to_spice.py IN.cdl OUT.spice")
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: cdl_to_spice.py IN.cdl KIT_CELLS.spice OUT.spice")
     source = Path(sys.argv[1])
-    Path(sys.argv[2]).write_text(convert(source.read_text(), source.name))
+    netlist = convert(source.read_text(), source.name)
+    library = Path(sys.argv[2])
+    Path(sys.argv[3]).write_text(netlist + "\n* CELLS COPIED FROM THE KIT\n" + kit_cells(netlist, library, source.name))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,76 @@
+# dulcet-echo
+
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON ?= python3
+KIT := $(PDK_ROOT)/sky130A
+LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_CELLS := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+
+LEAVES := vga_bias vga_input vga_gain_cell vga_output
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CTRL := build/ctrl/dulcet_ctrl.spice
+CONFIG := signoff/dulcet_echo.toml
+
+CORNER ?= tt
+GAIN ?= 40
+CORNERS := tt ss ff
+
+.PHONY: all build kit sim corners wake test rtl-test clean
+
+all: build
+
+# KIT CHECK
+kit:
+	@test -d $(KIT)/libs.tech/combined || { echo "error: no sky130A kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@test -f $(LIBERTY) || { echo "error: missing $(LIBERTY)"; exit 1; }
+	@test -d $(FLOW_HOME)/platforms/sky130hd || { echo "error: no sky130hd platform under FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+
+build: kit $(NETLISTS) $(CTRL)
+
+# LEAF NETLISTS
+build/xschem/%.spice: xschem/%.sch | kit
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit for $*"; exit 1; }
+
+# SEQUENCER
+build/ctrl/dulcet_ctrl.v: rtl/dulcet_ctrl.sv syn/kit_cells.sv syn/dulcet_ctrl.tcl | kit
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) NETLIST=$@ yosys -q -l build/ctrl/yosys.log -c syn/dulcet_ctrl.tcl
+
+build/ctrl/dulcet_ctrl.cdl: build/ctrl/dulcet_ctrl.v syn/write_spice.tcl
+	LIBERTY=$(LIBERTY) NETLIST=$< CDL=$@ openroad -no_init -exit syn/write_spice.tcl >build/ctrl/openroad.log 2>&1 || { tail build/ctrl/openroad.log; exit 1; }
+
+$(CTRL): build/ctrl/dulcet_ctrl.cdl syn/cdl_to_spice.py
+	$(PYTHON) syn/cdl_to_spice.py $< $(KIT_CELLS) $@
+
+# DESIGN RUNS
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)"; exit 1;; esac
+
+check-gain:
+	@case "$(GAIN)" in ''|*[!0-9]*) echo "error: GAIN=$(GAIN) is not a code from 0 to 40"; exit 1;; esac
+	@test $(GAIN) -le 40 || { echo "error: GAIN=$(GAIN) is not a code from 0 to 40"; exit 1; }
+
+sim: build check-corner check-gain
+	$(PYTHON) tools/sim.py --corner $(CORNER) --gain $(GAIN)
+
+corners: build
+	signoff run $(CONFIG) --only spec
+
+wake: build
+	signoff sim $(CONFIG) wake
+
+rtl-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl_tb.vvp rtl/dulcet_ctrl.sv tests/dulcet_ctrl_tb.sv
+	vvp -n build/rtl/ctrl_tb.vvp | tee build/rtl/ctrl_tb.log
+	@grep -q '^PASS' build/rtl/ctrl_tb.log
+
+test:
+	.ci/run
+
+clean:
+	rm -rf build
