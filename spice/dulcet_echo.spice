@@ -3,14 +3,16 @@
 * ANALOG CORE
 * The leaves as the sequencer sees them. Small-signal benches drive this level from static
 * control levels, since an operating point leaves the sequencer's latches undecided.
+* Each leaf has its own supply port, so a bench can read the leaves' currents apart.
 .subckt dulcet_echo_core VINP VINN VOUTP VOUTN VREF EN ENB CLAMP FAST
-+ C1_0 C1_1 C2_0 C2_1 C3_0 C3_1 TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 AVDD AVSS
-xbias AVDD AVSS VREF EN ENB ib_in ib_g1 ib_g2 ib_g3 ib_out vga_bias
-xin AVDD AVSS VINP VINN i0p i0n ib_in FAST EN ENB vga_input
-xg1 AVDD AVSS i0p i0n i1p i1n ib_g1 C1_0 C1_1 EN ENB vga_gain_cell
-xg2 AVDD AVSS i1p i1n i2p i2n ib_g2 C2_0 C2_1 EN ENB vga_gain_cell
-xg3 AVDD AVSS i2p i2n i3p i3n ib_g3 C3_0 C3_1 EN ENB vga_gain_cell
-xout AVDD AVSS i3p i3n VOUTP VOUTN ib_out TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 CLAMP FAST EN ENB vga_output
++ C1_0 C1_1 C2_0 C2_1 C3_0 C3_1 TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5
++ AVDD_BIAS AVDD_IN AVDD_G1 AVDD_G2 AVDD_G3 AVDD_OUT AVSS
+xbias AVDD_BIAS AVSS VREF EN ENB ib_in ib_g1 ib_g2 ib_g3 ib_out vga_bias
+xin AVDD_IN AVSS VINP VINN i0p i0n ib_in FAST EN ENB vga_input
+xg1 AVDD_G1 AVSS i0p i0n i1p i1n ib_g1 C1_0 C1_1 EN ENB vga_gain_cell
+xg2 AVDD_G2 AVSS i1p i1n i2p i2n ib_g2 C2_0 C2_1 EN ENB vga_gain_cell
+xg3 AVDD_G3 AVSS i2p i2n i3p i3n ib_g3 C3_0 C3_1 EN ENB vga_gain_cell
+xout AVDD_OUT AVSS i3p i3n VOUTP VOUTN ib_out TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 CLAMP FAST EN ENB vga_output
 
 * WIRE LOADS
 * Estimated routing between the leaves, 100 to 200 um of metal 2 at about 0.1 fF/um.
@@ -33,10 +35,18 @@ cwib_out ib_out AVSS 20f
 * WHOLE MACRO
 .subckt dulcet_echo VINP VINN VOUTP VOUTN VREF CLK PD GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 READY
 + AVDD AVSS DVDD DVSS
+xmacro VINP VINN VOUTP VOUTN VREF CLK PD GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 READY
++ AVDD AVDD AVDD AVDD AVDD AVDD AVSS DVDD DVSS dulcet_echo_supplies
+.ends
+
+* WHOLE MACRO, ONE SUPPLY PORT PER LEAF
+.subckt dulcet_echo_supplies VINP VINN VOUTP VOUTN VREF CLK PD GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 READY
++ AVDD_BIAS AVDD_IN AVDD_G1 AVDD_G2 AVDD_G3 AVDD_OUT AVSS DVDD DVSS
 xctrl C1_0 C1_1 C2_0 C2_1 C3_0 C3_1 CLAMP CLK EN ENB FAST GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 PD READY
 + TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 DVDD DVSS dulcet_ctrl
 xcore VINP VINN VOUTP VOUTN VREF EN ENB CLAMP FAST C1_0 C1_1 C2_0 C2_1 C3_0 C3_1
-+ TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 AVDD AVSS dulcet_echo_core
++ TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 AVDD_BIAS AVDD_IN AVDD_G1 AVDD_G2 AVDD_G3 AVDD_OUT AVSS
++ dulcet_echo_core
 
 * WIRE LOADS
 * Control routing from the sequencer across the core, about 300 um each.
