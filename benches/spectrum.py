@@ -96,13 +96,50 @@ def gain_figures(args):
     return {f"{args.prefix}gain_db": gain, f"{args.prefix}gain_err_db": abs(gain - args.code)}
 
 
+def settle_figures(args):
+    """Time from a release to the last window whose gain is off the final gain by more than tol."""
+    names, data = read_record(args.record)
+    time = data[:, 0]
+    vin_all = column(names, data, args.input)
+    vout_all = column(names, data, args.output)
+    period = 1 / args.freq
+    step = period / args.steps
+    end = time[-1] - period
+    if end < args.release + 3 * period:
+        raise RecordError("record ends less than four periods after the release")
+    starts = np.arange(args.release, end + step / 2, step)
+    gains = []
+    for start in starts:
+        mask = window(time, start, args.freq, 1)
+        vin = tones(time[mask], vin_all[mask], args.freq)[0]
+        vout = tones(time[mask], vout_all[mask], args.freq)[0]
+        if vin <= 0:
+            raise RecordError(f"no input tone at {start:.4g} s")
+        gains.append(20 * math.log10(max(vout, 1e-30) / vin))
+    gains = np.array(gains)
+    final = gains[-1]
+    off = np.nonzero(np.abs(gains - final) > args.tolerance)[0]
+    settled = args.release if len(off) == 0 else starts[off[-1]] + period
+    if settled > end:
+        raise RecordError("gain has not settled a period before the end of the record")
+    mask = window(time, time[-1] - period, args.freq, 1)
+    grid = np.linspace(time[mask][0], time[mask][-1], 4000)
+    offset = np.interp(grid, time[mask], vout_all[mask]).mean()
+    return {f"{args.prefix}t_wake_ns": (settled - args.release) * 1e9,
+            f"{args.prefix}final_gain_db": final,
+            f"{args.prefix}final_offset_mv": offset * 1e3}
+
+
 def hd3_figures(args):
     figures = {}
     worst = None
     for label, path in (item.split("=", 1) for item in args.records):
         names, data = read_record(path)
         time = data[:, 0]
-        mask = window(time, args.start, args.freq, args.periods)
+        start = args.start
+        if args.ready_column:
+            start = crossing(time, column(names, data, args.ready_column), args.ready_level) + args.after
+        mask = window(time, start, args.freq, args.periods)
         first, _, third = tones(time[mask], column(names, data, args.output)[mask], args.freq)
         if first <= 0:
             raise RecordError(f"{path}: no fundamental")
@@ -136,11 +173,25 @@ def main(argv=None):
     hd3.add_argument("--freq", type=float, required=True)
     hd3.add_argument("--periods", type=int, default=4)
     hd3.add_argument("--output", type=int, default=2)
-    hd3.add_argument("--start", type=float, required=True)
+    hd3.add_argument("--start", type=float, default=0.0)
+    hd3.add_argument("--ready-column", type=int, default=0, help="start after this column rises")
+    hd3.add_argument("--ready-level", type=float, default=0.9)
+    hd3.add_argument("--after", type=float, default=100e-9, help="wait after the rise, s")
+
+    settle = commands.add_parser("settle", help="time for the gain to reach its final value")
+    settle.add_argument("record")
+    settle.add_argument("--freq", type=float, required=True)
+    settle.add_argument("--release", type=float, required=True, help="time of the release, s")
+    settle.add_argument("--tolerance", type=float, default=0.5, help="dB")
+    settle.add_argument("--steps", type=int, default=10, help="windows per period")
+    settle.add_argument("--input", type=int, default=1)
+    settle.add_argument("--output", type=int, default=2)
+    settle.add_argument("--prefix", default="")
 
     args = parser.parse_args(argv)
+    run = {"gain": gain_figures, "hd3": hd3_figures, "settle": settle_figures}[args.command]
     try:
-        figures = gain_figures(args) if args.command == "gain" else hd3_figures(args)
+        figures = run(args)
     except (RecordError, ValueError) as error:
         print(f"spectrum.py: {error}", file=sys.stderr)
         return 1

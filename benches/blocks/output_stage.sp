@@ -1,6 +1,6 @@
 * vga_output block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/vga_output.spice
+.include ../../build/xschem/vga_output.spice
 
 .param vdd=1.8
 .param t0=0 t1=0 t2=0 t3=0 t4=1 t5=0

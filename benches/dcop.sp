@@ -1,0 +1,102 @@
+dulcet-echo operating point at codes 0 and 40, inter-cell diode and output load currents
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/vga_bias.spice
+.include ../build/xschem/vga_input.spice
+.include ../build/xschem/vga_gain_cell.spice
+.include ../build/xschem/vga_output.spice
+.include ../spice/dulcet_echo.spice
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vavdd avdd 0 {vdd}
+vref vrefs 0 1.2
+rref vrefs vref 1k
+
+* CONTROL LEVELS OF THE RUNNING SEQUENCER
+ven en 0 {vdd}
+venb enb 0 0
+vclamp clamp 0 0
+vfast fast 0 0
+vc1_0 c1_0 0 0
+vc1_1 c1_1 0 0
+vc2_0 c2_0 0 0
+vc2_1 c2_1 0 0
+vc3_0 c3_0 0 0
+vc3_1 c3_1 0 0
+vtap0 tap0 0 {vdd}
+vtap1 tap1 0 0
+vtap2 tap2 0 0
+vtap3 tap3 0 0
+vtap4 tap4 0 0
+vtap5 tap5 0 0
+
+* LNA, 100 OHM PER SIDE
+vcm lcm 0 0.9
+rlnap lcm vinp 100
+rlnan lcm vinn 100
+
+* ADC DRIVER INPUT
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+xdut vinp vinn voutp voutn vref en enb clamp fast c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
++ tap0 tap1 tap2 tap3 tap4 tap5 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
+
+.control
+set num_threads=1
+op
+let high = v(avdd)
+set high = "$&high"
+set vocm_worst = 0
+set diode_worst = 0
+
+* CODE 0, THEN CODE 40
+foreach code 0 40
+  if $code = 40
+    alter vc1_0 dc = $high
+    alter vc1_1 dc = $high
+    alter vc2_0 dc = $high
+    alter vc2_1 dc = $high
+    alter vc3_0 dc = $high
+    alter vc3_1 dc = $high
+    alter vtap0 dc = 0
+    alter vtap4 dc = $high
+  end
+  op
+
+  let vocm_mv = 1000*((v(voutp) + v(voutn))/2 - v(avdd)/2)
+  let before = $vocm_worst
+  if abs(vocm_mv) > abs(before)
+    set vocm_worst = "$&vocm_mv"
+  end
+  echo "vocm_mv_code$code = $&vocm_mv"
+
+  * INTER-CELL DIODES
+  * Each diode's cascode carries exactly the diode current.
+  foreach cell 1 2 3
+    foreach side p n
+      set diode = xg{$cell}.xmci{$side}
+      let idiode = 1e6*abs(@m.xdut.{$diode}.msky130_fd_pr__pfet_01v8_lvt[id])
+      let err = 100*(idiode/105 - 1)
+      let before = $diode_worst
+      if abs(err) > abs(before)
+        set diode_worst = "$&err"
+      end
+      echo "idiode_ua_c{$cell}{$side}_code$code = $&idiode"
+    end
+  end
+
+  * OUTPUT LOADS
+  * Each load is eight units mirrored from the CMFB amplifier's diode of the same side.
+  let iload_p = 8e6*abs(@m.xdut.xout.xmd2p.msky130_fd_pr__pfet_01v8_lvt[id])
+  let iload_n = 8e6*abs(@m.xdut.xout.xmd2n.msky130_fd_pr__pfet_01v8_lvt[id])
+  echo "iload_ua_p_code$code = $&iload_p"
+  echo "iload_ua_n_code$code = $&iload_n"
+  destroy all
+end
+
+let vocm_err_mv = $vocm_worst
+let idiode_err_pct = $diode_worst
+print vocm_err_mv idiode_err_pct
+.endc
+.end

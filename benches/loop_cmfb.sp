@@ -1,0 +1,72 @@
+output common-mode feedback loop phase margin, whole core at code 40
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/vga_bias.spice
+.include ../build/xschem/vga_input.spice
+.include ../build/xschem/vga_gain_cell.spice
+.include ../build/xschem/vga_output.spice
+.include ../spice/dulcet_echo.spice
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vavdd avdd 0 {vdd}
+vref vrefs 0 1.2
+rref vrefs vref 1k
+
+* CONTROL LEVELS AT CODE 40
+ven en 0 {vdd}
+venb enb 0 0
+vclamp clamp 0 0
+vfast fast 0 0
+vc1_0 c1_0 0 {vdd}
+vc1_1 c1_1 0 {vdd}
+vc2_0 c2_0 0 {vdd}
+vc2_1 c2_1 0 {vdd}
+vc3_0 c3_0 0 {vdd}
+vc3_1 c3_1 0 {vdd}
+vtap0 tap0 0 0
+vtap1 tap1 0 0
+vtap2 tap2 0 0
+vtap3 tap3 0 0
+vtap4 tap4 0 {vdd}
+vtap5 tap5 0 0
+
+* LNA, 100 OHM PER SIDE
+vcm lcm 0 0.9
+rlnap lcm vinp 100
+rlnan lcm vinn 100
+
+* ADC DRIVER INPUT
+cloadp voutp 0 0.5p
+cloadn voutn 0 0.5p
+
+xdut vinp vinn voutp voutn vref en enb clamp fast c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
++ tap0 tap1 tap2 tap3 tap4 tap5 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
+
+* PROBE CURRENT
+* Injected into VOCM, the CMFB amplifier's reference input. It carries no DC, so the loop
+* stays closed at its true operating point.
+iprobe 0 xdut.xout.vocm dc 0 ac 1u
+
+.control
+set num_threads=1
+save v(avdd) v(xdut.xout.vcm) v(xdut.xout.vocm)
+op
+let vcm_err_mv = (v(xdut.xout.vcm) - v(avdd)/2)*1000
+echo "string_cm_err_mv = $&vcm_err_mv"
+
+* RETURN RATIO
+* The string centre is the amplifier's other input, so the signal it returns over the
+* amplifier's differential input is the loop gain.
+ac dec 40 1k 10g
+let loop = v(xdut.xout.vcm)/(v(xdut.xout.vocm) - v(xdut.xout.vcm))
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac f_unity when loop_mag=1 fall=last
+meas ac phase_unity find loop_phase at=f_unity
+meas ac gain_dc find loop_mag at=1k
+let pm_deg = 180 + phase_unity
+let f_unity_mhz = f_unity/1e6
+let gain_db = 20*log10(gain_dc)
+print pm_deg f_unity_mhz gain_db
+.endc
+.end

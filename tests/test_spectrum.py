@@ -1,0 +1,136 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "spectrum.py"
+CASES = ROOT / "tests" / "cases"
+FREQ = 5e6
+
+
+def write_record(path, time, *columns):
+    names = ["time", "vin", "vout", "ready"][: len(columns) + 1]
+    rows = np.column_stack([time, *columns])
+    np.savetxt(path, rows, header=" ".join(names), comments=" ", fmt="%.9e")
+    return path
+
+
+def run(*args):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+class Spectrum(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.dir = Path(self.folder.name)
+        self.time = np.linspace(0, 2e-6, 20001)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def tone(self, amplitude, harmonic=1, phase=0.3):
+        return amplitude * np.sin(2 * math.pi * harmonic * FREQ * self.time + phase)
+
+    # GAIN
+    def test_gain_of_ten_with_offset_and_drift(self):
+        vin = self.tone(0.01)
+        vout = -self.tone(0.1) + 0.05 + 2e4 * self.time
+        record = write_record(self.dir / "r.txt", self.time, vin, vout)
+        code, figures = run("gain", record, "--freq", FREQ, "--code", 20, "--start", 0.5e-6)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], 20.0, places=2)
+        self.assertAlmostEqual(figures["gain_err_db"], 0.0, places=2)
+
+    def test_gain_halved_output_reads_six_db_low(self):
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), self.tone(0.05))
+        code, figures = run("gain", record, "--freq", FREQ, "--code", 20, "--start", 0.5e-6)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(5), places=2)
+        self.assertAlmostEqual(figures["gain_err_db"], 20 - 20 * math.log10(5), places=2)
+
+    def test_gain_window_follows_ready(self):
+        later = self.time > 1e-6
+        vout = np.where(later, self.tone(0.1), self.tone(0.01))
+        ready = np.where(self.time > 0.9e-6, 1.8, 0.0)
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout, ready)
+        code, figures = run("gain", record, "--freq", FREQ, "--code", 20, "--ready-column", 3,
+                            "--after", 150e-9, "--periods", 2)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], 20.0, places=2)
+
+    def test_gain_fails_when_ready_never_rises(self):
+        ready = np.zeros_like(self.time)
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), self.tone(0.1), ready)
+        code, _ = run("gain", record, "--freq", FREQ, "--code", 20, "--ready-column", 3)
+        self.assertNotEqual(code, 0)
+
+    # HD3
+    def test_hd3_known_level(self):
+        vout = self.tone(0.25) + self.tone(0.25 * 10 ** (-50 / 20), harmonic=3, phase=1.1)
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
+        code, figures = run("hd3", f"a={record}", "--freq", FREQ, "--start", 0.4e-6)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["hd3_dbc_a"], -50.0, places=1)
+        self.assertAlmostEqual(figures["vout_pp_a"], 0.5, places=3)
+
+    def test_hd3_worst_in_both_orders(self):
+        loud = write_record(self.dir / "loud.txt", self.time, self.tone(0.01),
+                            self.tone(0.25) + self.tone(0.25 * 10 ** (-45 / 20), 3))
+        quiet = write_record(self.dir / "quiet.txt", self.time, self.tone(0.01),
+                             self.tone(0.25) + self.tone(0.25 * 10 ** (-60 / 20), 3))
+        for order in ((loud, quiet), (quiet, loud)):
+            code, figures = run("hd3", f"x={order[0]}", f"y={order[1]}", "--freq", FREQ, "--start", 0.4e-6)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["hd3_dbc"], -45.0, places=1)
+
+    # SETTLING
+    def test_settle_tracks_the_step_time(self):
+        results = []
+        for step in (0.6e-6, 0.9e-6):
+            vout = np.where(self.time > step, self.tone(0.1), self.tone(0.001))
+            record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
+            code, figures = run("settle", record, "--freq", FREQ, "--release", 0.1e-6)
+            self.assertEqual(code, 0)
+            results.append(figures["t_wake_ns"])
+            self.assertGreaterEqual(figures["t_wake_ns"], (step - 0.1e-6) * 1e9)
+            self.assertLessEqual(figures["t_wake_ns"], (step - 0.1e-6) * 1e9 + 220)
+            self.assertAlmostEqual(figures["final_gain_db"], 20.0, places=2)
+        self.assertAlmostEqual(results[1] - results[0], 300, delta=25)
+
+    def test_settle_fails_when_still_moving(self):
+        vout = self.tone(0.1) * (1 + 2 * self.time / 2e-6)
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
+        code, _ = run("settle", record, "--freq", FREQ, "--release", 0.1e-6, "--tolerance", 0.1)
+        self.assertNotEqual(code, 0)
+
+    # BAD INPUT
+    def test_missing_record_fails(self):
+        code, _ = run("gain", self.dir / "none.txt", "--freq", FREQ, "--code", 20)
+        self.assertNotEqual(code, 0)
+
+    def test_garbled_record_fails(self):
+        code, _ = run("hd3", f"a={CASES / 'garbled_record.txt'}", "--freq", FREQ)
+        self.assertNotEqual(code, 0)
+
+    def test_short_row_fails(self):
+        code, _ = run("gain", CASES / "short_row_record.txt", "--freq", FREQ, "--code", 0)
+        self.assertNotEqual(code, 0)
+
+    def test_window_past_the_end_fails(self):
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), self.tone(0.1))
+        code, _ = run("gain", record, "--freq", FREQ, "--code", 20, "--start", 1.8e-6, "--periods", 2)
+        self.assertNotEqual(code, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
