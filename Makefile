@@ -17,7 +17,7 @@ CORNER ?= tt
 GAIN ?= 40
 CORNERS := tt ss ff
 
-.PHONY: all build kit sim corners wake test rtl-test clean
+.PHONY: all build kit check-corner check-gain sim corners wake test check own-tests rtl-test clean
 
 all: build
 
@@ -55,7 +55,8 @@ check-gain:
 	@test $(GAIN) -le 40 || { echo "error: GAIN=$(GAIN) is not a code from 0 to 40"; exit 1; }
 
 sim: build check-corner check-gain
-	$(PYTHON) tools/sim.py --corner $(CORNER) --gain $(GAIN)
+	signoff sim sim/dulcet_echo_sim.toml small_signal --corner $(CORNER) --at code=$(GAIN)
+	signoff sim sim/dulcet_echo_sim.toml transient --corner $(CORNER) --at code=$(GAIN)
 
 corners: build
 	signoff run $(CONFIG) --only spec
@@ -71,6 +72,20 @@ rtl-test:
 
 test:
 	.ci/run
+
+# Build from source, sign off every configuration, run the project's own tests, print what is open.
+check: build
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory own-tests || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+own-tests: rtl-test
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 clean:
 	rm -rf build

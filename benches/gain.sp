@@ -101,6 +101,7 @@ print err_db err_signed_db
 
 * FLATNESS AND INPUT COMMON MODE AT CODE 40
 set flat_worst = 0
+set triode_worst = 0
 foreach cm 90 85 95
   alter vcm dc = $cm/100
   ac lin 27 2meg 15meg
@@ -116,10 +117,18 @@ foreach cm 90 85 95
   if flat > before
     set flat_worst = "$&flat"
   end
-  echo "err40_cm0$cm = $&err"
+  let err_mag = abs(err)
+  echo "err40_cm0${cm}_db = $&err_mag"
+  echo "err40_signed_cm0${cm}_db = $&err"
   echo "triode_pct_cm0$cm = $&triode"
+  let before = $triode_worst
+  if triode > before
+    set triode_worst = "$&triode"
+  end
 end
 let flat_db = $flat_worst
+let triode_pct = $triode_worst
+print triode_pct
 print flat_db
 .endc
 .end

@@ -1,4 +1,4 @@
-output common-mode feedback loop phase margin, whole core at code 40
+output common-mode feedback loop phase margin, whole core at codes 0 and 40
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/vga_bias.spice
 .include ../build/xschem/vga_input.spice
@@ -51,22 +51,50 @@ iprobe 0 xdut.xout.vocm dc 0 ac 1u
 set num_threads=1
 save v(avdd) v(xdut.xout.vcm) v(xdut.xout.vocm)
 op
-let vcm_err_mv = (v(xdut.xout.vcm) - v(avdd)/2)*1000
-echo "string_cm_err_mv = $&vcm_err_mv"
+let high = v(avdd)
+set high = "$&high"
+set pm_worst = 360
+set fu_worst = 0
 
-* RETURN RATIO
-* The string centre is the amplifier's other input, so the signal it returns over the
-* amplifier's differential input is the loop gain.
-ac dec 40 1k 10g
-let loop = v(xdut.xout.vcm)/(v(xdut.xout.vocm) - v(xdut.xout.vcm))
-let loop_mag = mag(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac f_unity when loop_mag=1 fall=last
-meas ac phase_unity find loop_phase at=f_unity
-meas ac gain_dc find loop_mag at=1k
-let pm_deg = 180 + phase_unity
-let f_unity_mhz = f_unity/1e6
-let gain_db = 20*log10(gain_dc)
-print pm_deg f_unity_mhz gain_db
+foreach code 0 40
+  alter vc1_0 dc = ($code = 40)*$high
+  alter vc1_1 dc = ($code = 40)*$high
+  alter vc2_0 dc = ($code = 40)*$high
+  alter vc2_1 dc = ($code = 40)*$high
+  alter vc3_0 dc = ($code = 40)*$high
+  alter vc3_1 dc = ($code = 40)*$high
+  alter vtap0 dc = ($code = 0)*$high
+  alter vtap4 dc = ($code = 40)*$high
+
+  * OPERATING POINT
+  op
+  let cm_err = (v(xdut.xout.vcm) - v(avdd)/2)*1000
+  echo "string_cm_err_mv_code$code = $&cm_err"
+
+  * RETURN RATIO
+  * The string centre is the amplifier's other input, so the signal returned over the
+  * amplifier's differential input is the loop gain.
+  ac dec 40 1k 10g
+  let loop = v(xdut.xout.vcm)/(v(xdut.xout.vocm) - v(xdut.xout.vcm))
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac f_unity when loop_mag=1 fall=last
+  meas ac phase_unity find loop_phase at=f_unity
+  meas ac gain_low find loop_mag at=1k
+  let pm = 180 + phase_unity
+  let fu = f_unity/1e6
+  let gain = 20*log10(gain_low)
+  echo "pm_deg_code$code = $&pm"
+  echo "f_unity_mhz_code$code = $&fu"
+  echo "loop_gain_db_code$code = $&gain"
+  let before = $pm_worst
+  if pm < before
+    set pm_worst = "$&pm"
+    set fu_worst = "$&fu"
+  end
+end
+let pm_deg = $pm_worst
+let f_unity_mhz = $fu_worst
+print pm_deg f_unity_mhz
 .endc
 .end

@@ -47,7 +47,6 @@ print gain_db
 
 * NOISE AT THE OUTPUT, REFERRED TO THE PINS
 noise v(voutp, voutn) vdiff lin 1 5meg 5meg 1
-setplot noise1
 let vn_total_nv = onoise_spectrum/$gain*1e9
 let vn_source_nv = sqrt(onoise_rlnap^2 + onoise_rlnan^2)/$gain*1e9
 let vn_nv = sqrt(vn_total_nv^2 - vn_source_nv^2)

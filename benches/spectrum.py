@@ -130,6 +130,23 @@ def settle_figures(args):
             f"{args.prefix}final_offset_mv": offset * 1e3}
 
 
+def offset_figures(args):
+    """Output DC level in whole periods of a tone, each window by its own label, and the worst."""
+    names, data = read_record(args.record)
+    time = data[:, 0]
+    signal = column(names, data, args.output)
+    figures = {}
+    worst = None
+    for label, start in (item.split("=", 1) for item in args.windows):
+        mask = window(time, float(start), args.freq, args.periods)
+        grid = np.linspace(time[mask][0], time[mask][-1], 4000)
+        level = abs(np.interp(grid, time[mask], signal[mask]).mean())
+        figures[f"dc_{label}_mv"] = level * 1e3
+        worst = level if worst is None else max(worst, level)
+    figures["dc_mv"] = worst * 1e3
+    return figures
+
+
 def hd3_figures(args):
     figures = {}
     worst = None
@@ -188,8 +205,16 @@ def main(argv=None):
     settle.add_argument("--output", type=int, default=2)
     settle.add_argument("--prefix", default="")
 
+    offset = commands.add_parser("offset", help="output DC level over whole periods of a tone")
+    offset.add_argument("record")
+    offset.add_argument("windows", nargs="+", help="LABEL=START, start in s")
+    offset.add_argument("--freq", type=float, required=True)
+    offset.add_argument("--periods", type=int, default=1)
+    offset.add_argument("--output", type=int, default=2)
+
     args = parser.parse_args(argv)
-    run = {"gain": gain_figures, "hd3": hd3_figures, "settle": settle_figures}[args.command]
+    run = {"gain": gain_figures, "hd3": hd3_figures, "settle": settle_figures,
+           "offset": offset_figures}[args.command]
     try:
         figures = run(args)
     except (RecordError, ValueError) as error:

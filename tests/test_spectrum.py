@@ -38,8 +38,8 @@ class Spectrum(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def tone(self, amplitude, harmonic=1, phase=0.3):
-        return amplitude * np.sin(2 * math.pi * harmonic * FREQ * self.time + phase)
+    def tone(self, amplitude, harmonic=1, phase=0.3, freq=FREQ):
+        return amplitude * np.sin(2 * math.pi * harmonic * freq * self.time + phase)
 
     # GAIN
     def test_gain_of_ten_with_offset_and_drift(self):
@@ -112,6 +112,24 @@ class Spectrum(unittest.TestCase):
         record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
         code, _ = run("settle", record, "--freq", FREQ, "--release", 0.1e-6, "--tolerance", 0.1)
         self.assertNotEqual(code, 0)
+
+    # OUTPUT DC
+    def test_offset_under_a_large_tone(self):
+        vout = self.tone(0.25, freq=2e6) + 0.03
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
+        code, figures = run("offset", record, "after=0.5e-6", "--freq", 2e6)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["dc_after_mv"], 30.0, delta=0.2)
+
+    def test_offset_worst_in_both_orders(self):
+        vout = self.tone(0.25, freq=2e6) + np.where(self.time < 1e-6, -0.04, 0.02)
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
+        for order in (("a=0.2e-6", "b=1.2e-6"), ("b=1.2e-6", "a=0.2e-6")):
+            code, figures = run("offset", record, *order, "--freq", 2e6, "--periods", 1)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["dc_a_mv"], 40.0, delta=0.2)
+            self.assertAlmostEqual(figures["dc_b_mv"], 20.0, delta=0.2)
+            self.assertAlmostEqual(figures["dc_mv"], 40.0, delta=0.2)
 
     # BAD INPUT
     def test_missing_record_fails(self):

@@ -49,7 +49,7 @@ C {lab_pin.sym} 1280 0 0 1 {name=l22 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=AVSS}
 T {tail diode} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=M7 L=2 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=M7 L=2 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 0 {name=l25 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1540 0 0 1 {name=l26 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 sig_type=std_logic lab=AVDD}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l29 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1820 30 0 0 {name=l30 sig_type=std_logic lab=PG}
 T {dominant pole on PG} 1850 40 0 0 0.2 0.2 {}
 T {REFERENCE BRANCH} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MREF L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MREF L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=VX}
 C {lab_pin.sym} -20 260 0 1 {name=l32 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 230 0 0 {name=l33 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 260 0 0 {name=l34 sig_type=std_logic lab=AVDD}
-T {reference branch, 1.2 V over RREF} 30 300 0 0 0.2 0.2 {}
+T {reference branch, wide so PG clears the OTA tail at ss and -20 C} 30 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 260 0 0 {name=RREF L=23.65 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 230 0 0 {name=l35 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 260 290 0 0 {name=l36 sig_type=std_logic lab=AVSS}
@@ -80,28 +80,28 @@ C {lab_pin.sym} 780 230 0 0 {name=l40 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 780 290 0 0 {name=l41 sig_type=std_logic lab=AVSS}
 T {wire load estimate} 810 300 0 0 0.2 0.2 {}
 T {OUTPUT COPIES} 0 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MC1 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MC1 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l42 sig_type=std_logic lab=IB_IN}
 C {lab_pin.sym} -20 520 0 1 {name=l43 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 490 0 0 {name=l44 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 520 0 0 {name=l45 sig_type=std_logic lab=AVDD}
 T {50 uA copy} 30 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 520 0 0 {name=MC2 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 520 0 0 {name=MC2 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 550 0 0 {name=l46 sig_type=std_logic lab=IB_G1}
 C {lab_pin.sym} 240 520 0 1 {name=l47 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 280 490 0 0 {name=l48 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 280 520 0 0 {name=l49 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 520 0 0 {name=MC3 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 520 0 0 {name=MC3 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 550 0 0 {name=l50 sig_type=std_logic lab=IB_G2}
 C {lab_pin.sym} 500 520 0 1 {name=l51 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 540 490 0 0 {name=l52 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 540 520 0 0 {name=l53 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 520 0 0 {name=MC4 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 520 0 0 {name=MC4 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 550 0 0 {name=l54 sig_type=std_logic lab=IB_G3}
 C {lab_pin.sym} 760 520 0 1 {name=l55 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 800 490 0 0 {name=l56 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 800 520 0 0 {name=l57 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MC5 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MC5 L=2 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 550 0 0 {name=l58 sig_type=std_logic lab=IB_OUT}
 C {lab_pin.sym} 1020 520 0 1 {name=l59 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1060 490 0 0 {name=l60 sig_type=std_logic lab=AVDD}

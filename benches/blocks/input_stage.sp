@@ -44,23 +44,21 @@ XLCN ON CAS MIDN AVDDL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8
 
 .control
 set num_threads=1
-set temp_corner = $temp
+op
+let high = v(AVDDI)
+set high = "$&high"
 
-* R_IN AND TRIODE SHARE FROM TWO OPERATING POINTS
-alter VDIF dc 0.02
-op
-let va1 = v(XDUT.VA) - v(XDUT.VB)
-let vr1 = v(XDUT.RA) - v(XDUT.RB)
-let ir1 = (@m.XDUT.XM1N.msky130_fd_pr__nfet_01v8_lvt[id] - @m.XDUT.XM1P.msky130_fd_pr__nfet_01v8_lvt[id])/2
-alter VDIF dc -0.02
-op
-let va2 = v(XDUT.VA) - v(XDUT.VB)
-let vr2 = v(XDUT.RA) - v(XDUT.RB)
-let ir2 = (@m.XDUT.XM1N.msky130_fd_pr__nfet_01v8_lvt[id] - @m.XDUT.XM1P.msky130_fd_pr__nfet_01v8_lvt[id])/2
-let rin_ohm = (va1 - va2)/(ir1 - ir2)
-let triode_pct = 100*(vr1 - vr2)/(va1 - va2)
+* R_IN AND TRIODE SHARE
+save XDUT.VA XDUT.VB XDUT.RA XDUT.RB @m.XDUT.XM1P.msky130_fd_pr__nfet_01v8_lvt[id] @m.XDUT.XM1N.msky130_fd_pr__nfet_01v8_lvt[id]
+dc VDIF -0.02 0.02 0.04
+let va = v(XDUT.VA) - v(XDUT.VB)
+let vr = v(XDUT.RA) - v(XDUT.RB)
+let ir = (@m.XDUT.XM1N.msky130_fd_pr__nfet_01v8_lvt[id] - @m.XDUT.XM1P.msky130_fd_pr__nfet_01v8_lvt[id])/2
+let rin_ohm = (va[1] - va[0])/(ir[1] - ir[0])
+let triode_pct = 100*(vr[1] - vr[0])/(va[1] - va[0])
 print rin_ohm triode_pct
-alter VDIF dc 0
+set rin = "$&rin_ohm"
+save all
 
 * SUPPLY CURRENT
 op
@@ -70,30 +68,32 @@ let iout_ua = i(VOP)*1e6
 print idd_ua ibias_ua iout_ua
 
 * TRANSCONDUCTANCE OVER INPUT COMMON MODE
-let flat_worst_db = 0
-let gm_err_worst_db = 0
-foreach cm 0.85 0.90 0.95
-  alter VCM dc $cm
+set flat_worst = 0
+set err_worst = 0
+foreach cm 85 90 95
+  alter VCM dc = $cm/100
   ac lin 27 2meg 15meg
-  let gm = 0.5*(i(VON) - i(VOP))/v(VDIF)
-  let gm_db = 20*log10(mag(gm*rin_ohm))
+  let gm = 0.5*(i(VON) - i(VOP))/(v(LP) - v(LN))
+  let gm_db = db(gm*$rin)
   meas ac gm_max max gm_db
   meas ac gm_min min gm_db
   meas ac gm_10m find gm_db at=10meg
   let flat = gm_max - gm_min
-  echo "cm = $cm"
-  print flat gm_10m
-  if flat > flat_worst_db
-    let flat_worst_db = flat
+  echo "flat_cm0{$cm}_db = $&flat"
+  echo "gm_err_cm0{$cm}_db = $&gm_10m"
+  let before = $flat_worst
+  if flat > before
+    set flat_worst = "$&flat"
   end
-  if abs(gm_10m) > abs(gm_err_worst_db)
-    let gm_err_worst_db = gm_10m
+  let before = $err_worst
+  if abs(gm_10m) > abs(before)
+    set err_worst = "$&gm_10m"
   end
 end
-let flat_db = flat_worst_db
-let gm_err_db = gm_err_worst_db
+let flat_db = $flat_worst
+let gm_err_db = $err_worst
 print flat_db gm_err_db
-alter VCM dc 0.9
+alter VCM dc = 0.9
 
 * HD3 AT 5 MHZ, 0.5 VPP DIFFERENTIAL
 tran 0.25n 1.4u 0 0.25n
@@ -111,21 +111,44 @@ let hd3_dbc = 10*log10((a3s^2 + a3c^2)/(a1s^2 + a1c^2))
 let ipeak_ua = 2*sqrt(a1s^2 + a1c^2)/0.8u*1e6
 print hd3_dbc ipeak_ua
 
+* FAST ISOLATION AT 2 MHZ
+* The same 0.5 Vpp input runs with FAST low and then high. In FAST the OTA inputs must
+* sit at one common-mode level, so the stage passes no echo on to the offset servo.
+alter VDIF sin = [ 0 0.25 2meg ]
+set swing = ( 0 0 )
+foreach fast 0 1
+  alter VFAST dc = $fast*$high
+  tran 0.5n 1.5u 0 0.5n
+  let idiff = 0.5*(i(VON) - i(VOP))
+  let w2 = 2*pi*2e6
+  let s2 = idiff*sin(w2*time)
+  let c2 = idiff*cos(w2*time)
+  meas tran b1s integ s2 from=0.5u to=1.5u
+  meas tran b1c integ c2 from=0.5u to=1.5u
+  let amp = 2*sqrt(b1s^2 + b1c^2)/1u
+  set swing_$fast = "$&amp"
+end
+let fast_reject_db = db($swing_0/$swing_1)
+let iswing_fast_na = $swing_1*1e9
+print fast_reject_db iswing_fast_na
+alter VFAST dc = 0
+alter VDIF sin = [ 0 0.25 5meg ]
+
 * NOISE AT 5 MHZ
-noise v(OP, ON) VDIF lin 1 5meg 5meg
-setplot noise1
-let vn_nv = sqrt(inoise_spectrum[0])*1e9
-let gain2 = onoise_spectrum[0]^2/inoise_spectrum[0]^2
-let vn_source_nv = sqrt((onoise_rsp^2 + onoise_rsn^2)/gain2)*1e9
+* The noise is integrated over 200 kHz around 5 MHz, since the integrated plot is the one
+* left current and it lists each device's part.
+noise v(OP, ON) VDIF lin 5 4.9meg 5.1meg 1
+let band = 200k
+let vn_nv = inoise_total/sqrt(band)*1e9
+let vn_source_nv = sqrt(inoise_total_rsp^2 + inoise_total_rsn^2)/sqrt(band)*1e9
 let vn_stage_nv = sqrt(vn_nv^2 - vn_source_nv^2)
 print vn_nv vn_stage_nv vn_source_nv
-print all > noise_contributions.txt
-setplot const
 
 * POWER-DOWN CURRENT OF BOTH BLOCKS
-alter VEN dc 0
-alter VENB dc {vdd}
-alter VFAST dc {vdd}
+* Every control input sits at its PD level, FAST high as the sequencer drives it.
+alter VEN dc = 0
+alter VENB dc = $high
+alter VFAST dc = $high
 op
 let ipd_ua = -(i(VDDI) + i(VDDB))*1e6
 let iout_pd_na = (i(VOP) + i(VON))*1e9
