@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 P = dict(
     wpu=20, lpu=0.5, nfpu=2,      # PMOS mirror unit
-    wpc=24, lpc=0.5, nfpc=2,      # PMOS cascode
+    wpc=64, lpc=0.5, nfpc=4,      # PMOS cascode, wide: its Vsd sets the units' headroom at full modulation
     wnu=42, lnu=4, nfnu=4,        # NMOS bank unit
     wnc=10.5, lnc=0.5, nfnc=2,    # NMOS bank cascode
     wnr=20, nfnr=2, wnrc=5,       # reference diode and cascode
@@ -85,7 +85,7 @@ for side, yo in (('P', -400), ('N', 700)):
     fet(pu[0], 'MU%s[4:0]' % side, pu[1], pu[2], pu[3], '%s[4:0]' % x, inp, 'AVDD', 'AVDD', 0, yo,
         'diode [4], fixed [3], D0 [2], D1 [1:0]; L=0.5 and W for an input pole above 200 MHz' if side == 'P' else None)
     fet(pc[0], 'MCI%s' % side, pc[1], pc[2], pc[3], inp, 'VBP', '%s[4]' % x, 'AVDD', 300, yo + 120,
-        'input cascode matches the output Vds' if side == 'P' else None)
+        'input cascode matches the output Vds; W=64 keeps the units nearer saturation at 0.6 modulation' if side == 'P' else None)
     fet(pc[0], 'MCF%s' % side, pc[1], pc[2], pc[3], outp, 'VBP', '%s[3]' % x, 'AVDD', 600, yo + 120)
     fet(pc[0], 'MCA%s' % side, pc[1], pc[2], pc[3], outp, 'CGP0', '%s[2]' % x, 'AVDD', 900, yo + 120)
     fet(pc[0], 'MCB%s[1:0]' % side, pc[1], pc[2], pc[3], outp, 'CGP1', '%s[1:0]' % x, 'AVDD', 1200, yo + 120)

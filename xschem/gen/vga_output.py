@@ -9,8 +9,8 @@ globals().update(SIZES)
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "vga_output.sch")
 
 # Tap positions in units from the centre for 0 to 5 dB, scaled by one ratio that centres the
-# chain's systematic gain error at tt (+1.30 dB, from the gain sweep of all 41 codes).
-CENTRING_DB = 1.30
+# chain's systematic gain error at tt (+0.89 dB, from the gain sweep of all 41 codes).
+CENTRING_DB = 0.89
 TARGET = [h * 10 ** (CENTRING_DB / 20) for h in (15.9, 17.8, 20.0, 22.4, 25.2, 28.3)]
 COMP = [float(x) for x in sys.argv[1].split(",")] if len(sys.argv) > 1 else [1.0] * 6
 FRACTIONS = {(): 0.0}
