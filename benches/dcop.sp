@@ -95,8 +95,10 @@ foreach code 0 40
   destroy all
 end
 
-let vocm_err_mv = $vocm_worst
-let idiode_err_pct = $diode_worst
-print vocm_err_mv idiode_err_pct
+let vocm_signed_mv = $vocm_worst
+let idiode_signed_pct = $diode_worst
+let vocm_err_mv = abs(vocm_signed_mv)
+let idiode_err_pct = abs(idiode_signed_pct)
+print vocm_err_mv idiode_err_pct vocm_signed_mv idiode_signed_pct
 .endc
 .end
