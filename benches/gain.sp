@@ -118,8 +118,8 @@ foreach cm 90 85 95
     set flat_worst = "$&flat"
   end
   let err_mag = abs(err)
-  echo "err40_cm0${cm}_db = $&err_mag"
-  echo "err40_signed_cm0${cm}_db = $&err"
+  echo "err40_db_cm0$cm = $&err_mag"
+  echo "err40_signed_db_cm0$cm = $&err"
   echo "triode_pct_cm0$cm = $&triode"
   let before = $triode_worst
   if triode > before

@@ -124,9 +124,11 @@ Second review
      - Cell units sized for a 200 MHz input pole match to about 0.75 %, which moves cell 3's diode
        by 14 % at one sigma and leaves about one sample in five without its output level.
      - serious
-     - A slow common-mode and differential trim of each NMOS bank holding the next diode at
-       105 uA, with the PMOS units sized for bandwidth.
-     - ``dcop`` and ``gain`` benches with 12 samples.
+     - Each cell returns exactly the DC of its own PMOS outputs: a replica unit feeds an NMOS
+       diode whose filtered gate drives four of the five bank units, so an upstream error is not
+       multiplied. A trim loop per node was not taken, because at cell 3 it would fight the CMFB
+       and at cell 1 it would add noise. The PMOS units stay sized for bandwidth.
+     - ``dcop`` bench with 12 samples (row ``diode_current``) and ``gain`` with 12 samples.
    * - 4
      - Gain error and flatness are judged on schematics in the locked configuration, though the
        specification binds them to the extracted core.

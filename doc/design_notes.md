@@ -28,10 +28,33 @@ the schematic unless a note says otherwise.
   the cells' mirrors and a further 0.8 dB is common to every code (input stage, cells at unity,
   string loading). We scaled the tap string by one ratio, +1.30 dB, which leaves -0.48 to +0.45 dB
   at tt. The per-step loss is left for the cells' next revision.
-- **Gain collapses under mismatch at code 40.** With 12 fixed-seed mismatch samples at tt, the
-  gain at code 40 reads as low as 22.6 dB. A common-mode DC error at a cell's output is multiplied
-  by the cells after it, so an inter-cell diode or the output loads leave their range. This is the
-  second review's case on PMOS unit matching, and it is open.
+- **Gain collapsed under mismatch at code 40.** With 12 fixed-seed mismatch samples at tt, the
+  gain at code 40 read as low as 22.6 dB and the inter-cell diodes were off by up to 52 %. A
+  common-mode DC error at a cell's output was multiplied by the cells after it. The suggested fix,
+  a slow trim loop at each inter-cell node, would fight the CMFB at cell 3's output and add noise
+  at cell 1's input. Instead each cell now returns exactly the DC that its own PMOS outputs
+  deliver: a replica unit copies the diode current into an NMOS diode whose filtered gate (a
+  res_high_po into a gate capacitor, corner near 30 kHz) drives four of the five bank units. With
+  12 samples at tt every diode is within 105 uA -12.7/+12.1 % and the gain error at code 40 is
+  0.46 to 0.67 dB (before re-centring). A switch shorts the filter during wake-up so the cells
+  settle in turn; it opens near 753 ns at tt and must be checked at ss.
+- **Replica drain too low.** It sat near 0.65 V against about 1.05 V at the outputs, so the
+  replica ran 1 % high and each diode 10 % off at code 40. A 1 kOhm res_high_po lifts its drain.
+- **Filter bypass too weak and too early.** An nfet_01v8 of 0.42/0.15 sat near threshold and
+  starved cell 2's diode; it became an nfet_01v8_lvt of W=2. Opening at 577 ns froze cell 3
+  before it settled; the delay was lengthened to 753 ns.
+- **HD3 at code 0 was -36.8 dBc.** Each unity cell added about -45 dBc at 0.6 modulation. At the
+  current peaks the output cascode had only 56 mV of margin, so its Vsg rose and pushed the units
+  into triode with unequal Vds; the static transfer had a cubic term of 1.75 % of the linear one.
+  Shorter units made it worse. Widening the PMOS cascodes from 24 to 64 um improves the chain to
+  -42 dBc (96 um gives -43 dBc but costs 0.04 dB of flatness). The row is still missed; the
+  remaining cause is the headroom between a unit at 166 uA and the next diode at 44 uA.
+
+- **Gain falls at ff.** At ff, 1.89 V, 85 C the lvt diodes need only about 0.57 V, so the
+  inter-cell nodes sit 1.32 V above AVSS and the PMOS output stack of each cell (unit and
+  cascode) runs out of headroom: a unity cell loses 0.7 dB and a cell at 12 dB loses 1.2 dB (tt
+  0.1 dB). At ss the same stack has room (0.83 V nodes) and the chain is within 0.22 dB. Open, to
+  be taken with the corners.
 
 ## Input stage and bias generator
 
@@ -43,6 +66,19 @@ the schematic unless a note says otherwise.
   `.control` does not evaluate, so EN fell while ENB stayed low, a state that the sequencer never
   drives, and the start-up pull-up fought the gate pull-up. The bench now alters the controls to
   the measured supply level; the two blocks draw 0.19 uA at ff, 85 C.
+
+## Output stage
+
+- **Servo mirror starved in FAST.** MM1 and MM2 (W=1, L=4) could not carry the fast tail, so the
+  trim pair fell from 5 uA to 0.35 uA and the FAST corner was 0.27 MHz. They are now W=16, L=1.
+- **Output stepped at every FAST edge.** The trim pair's reference moved with the servo's tail
+  current while the integrator held its charge, and the output stepped by up to 121 mV after
+  wake-up. The pair now takes a fixed reference (5 uA into a diode, pulled to AVDD in PD).
+- **FAST corner too low.** It was 1.24 MHz after the two fixes above. An 80 uA fast tail drawn
+  only while FAST is high and a smaller integrator capacitor (25 x 25 um) give 4.5 MHz at tt and
+  3.6 MHz at ss, still short of 4 MHz there.
+- **CMFB out of range at ss and ff before the cells returned their own DC.** Cell 3's net sink
+  was 243 uA at ss and 2.7 uA at ff against 105 uA, outside the CMFB's 40 to 200 uA.
 
 ## Benches
 
