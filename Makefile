@@ -54,7 +54,7 @@ check-gain:
 	@case "$(GAIN)" in ''|*[!0-9]*) echo "error: GAIN=$(GAIN) is not a code from 0 to 40"; exit 1;; esac
 	@test $(GAIN) -le 40 || { echo "error: GAIN=$(GAIN) is not a code from 0 to 40"; exit 1; }
 
-sim: build check-corner check-gain
+sim: check-corner check-gain build
 	signoff sim sim/dulcet_echo_sim.toml small_signal --corner $(CORNER) --at code=$(GAIN)
 	signoff sim sim/dulcet_echo_sim.toml transient --corner $(CORNER) --at code=$(GAIN)
 

@@ -25,11 +25,10 @@ runs the wake-up.
 
 ## Results
 
-The table is signoff's `spec/table.md` from `signoff run signoff/dulcet_echo.toml` on commit
-05b92bc. Every figure comes from the schematic (the xschem leaves with estimated wire loads and
-the sequencer as kit cells); nothing is extracted yet. Rows that are missed or not measured are
-listed with their reasons in `signoff/pending`. The two input common-mode rows were not measured
-in that run because of a naming fault in the gain bench, since fixed.
+The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`)
+on a clean clone of commit ed2f3d4. Every figure comes from the schematic (the xschem leaves with
+estimated wire loads and the sequencer as kit cells); nothing is extracted yet. Rows that are
+missed or not measured are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,8 +58,8 @@ in that run because of a naming fault in the gain bench, since fixed.
 | Icarus testbench of the sequencer over all 64 codes: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output common mode against AVDD/2 at codes 0 and 40 | at most 50 | 25.63 | mV | ss | 8.1329 | 25.63 | met on the schematic |
 | Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 15.844 | % | tt sample 6 | 4.3596 | 15.844 | met on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 |  | dB |  |  |  | not measured |
-| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 |  | dB |  |  |  | not measured |
+| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.879 | dB | ff | 0.25624 | 2.879 | missed on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.8922 | dB | ff | 0.26471 | 2.8922 | missed on the schematic |
 | Share of R_in taken by its triode device, input common mode 0.85 to 0.95 V | at most 1 | 0.67599 | % | ss | 0.54702 | 0.67599 | met on the schematic |
 | Output DC within one period of a 2 MHz full-scale echo, from 55 ns after READY | at most 50 | 228.08 | mV | ss | 15.847 | 228.08 | missed on the schematic |
 | Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 2.7537 | mV | ff | 0.70376 | 2.7537 | met on the schematic |

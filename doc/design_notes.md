@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while designing dulcet-echo, each with its cause and the fix taken. Figures are from
-the schematic unless a note says otherwise.
+Failures met while designing dulcet-echo, each with its cause and the fix taken. Every figure is
+from the schematic, at tt unless a corner is named, and from the run that its note names: the
+leaves' own benches in `benches/blocks/`, signoff's benches through `signoff sim`, or a chain
+probe with current meters between the leaves for the gain and HD3 notes.
 
 ## Sequencer and its netlist
 
