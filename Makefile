@@ -64,11 +64,10 @@ corners: build
 wake: build
 	signoff sim $(CONFIG) wake
 
+# The sequencer's testbench alone; signoff runs the same script as its logic bench.
 rtl-test:
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/ctrl_tb.vvp rtl/dulcet_ctrl.sv tests/dulcet_ctrl_tb.sv
-	vvp -n build/rtl/ctrl_tb.vvp | tee build/rtl/ctrl_tb.log
-	@grep -q '^PASS' build/rtl/ctrl_tb.log
+	sh tests/logic_figures.sh
+	@grep -q '^PASS' build/rtl/ctrl_tb.log || { echo "error: the sequencer's testbench failed, see build/rtl/ctrl_tb.log"; exit 1; }
 
 test:
 	.ci/run
@@ -84,7 +83,7 @@ check: build
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-own-tests: rtl-test
+own-tests:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 clean:

@@ -5,7 +5,7 @@ dulcet-echo operating point at codes 0 and 40, inter-cell diode and output load 
 .include ../build/xschem/vga_gain_cell.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
-.param vdd=1.8
+.param vdd=1.8 code=0
 
 * SUPPLY AND REFERENCE
 vavdd avdd 0 {vdd}
@@ -13,22 +13,7 @@ vref vrefs 0 1.2
 rref vrefs vref 1k
 
 * CONTROL LEVELS OF THE RUNNING SEQUENCER
-ven en 0 {vdd}
-venb enb 0 0
-vclamp clamp 0 0
-vfast fast 0 0
-vc1_0 c1_0 0 0
-vc1_1 c1_1 0 0
-vc2_0 c2_0 0 0
-vc2_1 c2_1 0 0
-vc3_0 c3_0 0 0
-vc3_1 c3_1 0 0
-vtap0 tap0 0 {vdd}
-vtap1 tap1 0 0
-vtap2 tap2 0 0
-vtap3 tap3 0 0
-vtap4 tap4 0 0
-vtap5 tap5 0 0
+.include core_levels.sp
 
 * LNA, 100 OHM PER SIDE
 vcm lcm 0 0.9
@@ -44,24 +29,13 @@ xdut vinp vinn voutp voutn vref en enb clamp fast c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
 
 .control
 set num_threads=1
-op
-let high = v(avdd)
-set high = "$&high"
 set vocm_worst = 0
 set diode_worst = 0
 
 * CODE 0, THEN CODE 40
 foreach code 0 40
-  if $code = 40
-    alter vc1_0 dc = $high
-    alter vc1_1 dc = $high
-    alter vc2_0 dc = $high
-    alter vc2_1 dc = $high
-    alter vc3_0 dc = $high
-    alter vc3_1 dc = $high
-    alter vtap0 dc = 0
-    alter vtap4 dc = $high
-  end
+  alterparam code = $code
+  reset
   op
 
   let vocm_mv = 1000*((v(voutp) + v(voutn))/2 - v(avdd)/2)

@@ -11,39 +11,9 @@ dulcet-echo main function: PD release, sequencer, gain at code 20 and 5 MHz
 * SUPPLIES
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
-vref vrefs 0 1.2
-rref vrefs vref 1k
 
-* CLOCK, 50 MHZ THROUGH 50 OHM
-vclk clks 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n)
-rclk clks clk 50
-
-* PD FALLS AT 100 NS, GAIN SET AT 20 NS
-vpd pds 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-rpd pds pd 1k
-vg0 g0s 0 pwl(0 0 20n 0 21n {vdd*(floor(code/1)-2*floor(code/2))})
-vg1 g1s 0 pwl(0 0 20n 0 21n {vdd*(floor(code/2)-2*floor(code/4))})
-vg2 g2s 0 pwl(0 0 20n 0 21n {vdd*(floor(code/4)-2*floor(code/8))})
-vg3 g3s 0 pwl(0 0 20n 0 21n {vdd*(floor(code/8)-2*floor(code/16))})
-vg4 g4s 0 pwl(0 0 20n 0 21n {vdd*(floor(code/16)-2*floor(code/32))})
-vg5 g5s 0 pwl(0 0 20n 0 21n {vdd*floor(code/32)})
-rg0 g0s g0 1k
-rg1 g1s g1 1k
-rg2 g2s g2 1k
-rg3 g3s g3 1k
-rg4 g4s g4 1k
-rg5 g5s g5 1k
-
-* LNA, 100 OHM PER SIDE, 0.5 VPP OUT AT THE NOMINAL GAIN
-vcm lcm 0 0.9
-vsig lp lcm sin(0 {0.125*10**(-code/20)} {fsig})
-esig ln lcm lp lcm -1
-rlnap lp vinp 100
-rlnan ln vinn 100
-
-* ADC DRIVER INPUT
-cloadp voutp 0 0.5p
-cloadn voutn 0 0.5p
+* DRIVE
+.include macro_drive.sp
 
 xdut vinp vinn voutp voutn vref clk pd g0 g1 g2 g3 g4 g5 ready avdd 0 dvdd 0 dulcet_echo
 

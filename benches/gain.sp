@@ -5,7 +5,7 @@ dulcet-echo gain at 10 MHz over codes 0 to 40, flatness at 40, input common mode
 .include ../build/xschem/vga_gain_cell.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
-.param vdd=1.8
+.param vdd=1.8 code=0
 
 * SUPPLY AND REFERENCE
 vavdd avdd 0 {vdd}
@@ -13,22 +13,7 @@ vref vrefs 0 1.2
 rref vrefs vref 1k
 
 * CONTROL LEVELS OF THE RUNNING SEQUENCER
-ven en 0 {vdd}
-venb enb 0 0
-vclamp clamp 0 0
-vfast fast 0 0
-vc1_0 c1_0 0 0
-vc1_1 c1_1 0 0
-vc2_0 c2_0 0 0
-vc2_1 c2_1 0 0
-vc3_0 c3_0 0 0
-vc3_1 c3_1 0 0
-vtap0 tap0 0 0
-vtap1 tap1 0 0
-vtap2 tap2 0 0
-vtap3 tap3 0 0
-vtap4 tap4 0 0
-vtap5 tap5 0 0
+.include core_levels.sp
 
 * LNA, 100 OHM PER SIDE
 vcm lcm 0 0.9
@@ -46,46 +31,11 @@ xdut vinp vinn voutp voutn vref en enb clamp fast c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
 
 .control
 set num_threads=1
-op
-let high = v(avdd)
-set high = "$&high"
-
-* GAIN LAW
-* The sequencer's decode, for the static control levels: coarse steps go to cell 3 first.
+* GAIN OVER THE TESTED CODES
 set worst = 0
 foreach code 0 10 20 30 40
-  let coarse = floor($code/6)
-  if coarse > 6
-    let coarse = 6
-  end
-  let fine = $code - 6*coarse
-  let s3 = coarse
-  if s3 > 2
-    let s3 = 2
-  end
-  let s2 = coarse - 2
-  if s2 < 0
-    let s2 = 0
-  end
-  if s2 > 2
-    let s2 = 2
-  end
-  let s1 = coarse - 4
-  if s1 < 0
-    let s1 = 0
-  end
-  alter vc1_0 dc = (s1 >= 1)*$high
-  alter vc1_1 dc = (s1 >= 2)*$high
-  alter vc2_0 dc = (s2 >= 1)*$high
-  alter vc2_1 dc = (s2 >= 2)*$high
-  alter vc3_0 dc = (s3 >= 1)*$high
-  alter vc3_1 dc = (s3 >= 2)*$high
-  alter vtap0 dc = (fine = 0)*$high
-  alter vtap1 dc = (fine = 1)*$high
-  alter vtap2 dc = (fine = 2)*$high
-  alter vtap3 dc = (fine = 3)*$high
-  alter vtap4 dc = (fine = 4)*$high
-  alter vtap5 dc = (fine = 5)*$high
+  alterparam code = $code
+  reset
   ac lin 1 10meg 10meg
   let gain = db(v(voutp) - v(voutn))
   let err = gain - $code
@@ -100,6 +50,7 @@ let err_db = abs(err_signed_db)
 print err_db err_signed_db
 
 * FLATNESS AND INPUT COMMON MODE AT CODE 40
+* The loop above leaves the control levels at code 40.
 set flat_worst = 0
 set triode_worst = 0
 foreach cm 90 85 95

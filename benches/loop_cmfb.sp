@@ -5,30 +5,15 @@ output common-mode feedback loop phase margin, whole core at codes 0 and 40
 .include ../build/xschem/vga_gain_cell.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
-.param vdd=1.8
+.param vdd=1.8 code=40
 
 * SUPPLY AND REFERENCE
 vavdd avdd 0 {vdd}
 vref vrefs 0 1.2
 rref vrefs vref 1k
 
-* CONTROL LEVELS AT CODE 40
-ven en 0 {vdd}
-venb enb 0 0
-vclamp clamp 0 0
-vfast fast 0 0
-vc1_0 c1_0 0 {vdd}
-vc1_1 c1_1 0 {vdd}
-vc2_0 c2_0 0 {vdd}
-vc2_1 c2_1 0 {vdd}
-vc3_0 c3_0 0 {vdd}
-vc3_1 c3_1 0 {vdd}
-vtap0 tap0 0 0
-vtap1 tap1 0 0
-vtap2 tap2 0 0
-vtap3 tap3 0 0
-vtap4 tap4 0 {vdd}
-vtap5 tap5 0 0
+* CONTROL LEVELS OF THE RUNNING SEQUENCER
+.include core_levels.sp
 
 * LNA, 100 OHM PER SIDE
 vcm lcm 0 0.9
@@ -50,21 +35,12 @@ iprobe 0 xdut.xout.vocm dc 0 ac 1u
 .control
 set num_threads=1
 save v(avdd) v(xdut.xout.vcm) v(xdut.xout.vocm)
-op
-let high = v(avdd)
-set high = "$&high"
 set pm_worst = 360
 set fu_worst = 0
 
 foreach code 0 40
-  alter vc1_0 dc = ($code = 40)*$high
-  alter vc1_1 dc = ($code = 40)*$high
-  alter vc2_0 dc = ($code = 40)*$high
-  alter vc2_1 dc = ($code = 40)*$high
-  alter vc3_0 dc = ($code = 40)*$high
-  alter vc3_1 dc = ($code = 40)*$high
-  alter vtap0 dc = ($code = 0)*$high
-  alter vtap4 dc = ($code = 40)*$high
+  alterparam code = $code
+  reset
 
   * OPERATING POINT
   op

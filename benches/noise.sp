@@ -5,21 +5,15 @@ dulcet-echo input-referred noise at +40 dB and 5 MHz
 .include ../build/xschem/vga_gain_cell.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
-.param vdd=1.8
+.param vdd=1.8 code=40
 
 * SUPPLY AND REFERENCE
 vavdd avdd 0 {vdd}
 vref vrefs 0 1.2
 rref vrefs vref 1k
 
-* CONTROL LEVELS OF THE RUNNING SEQUENCER AT CODE 40
-* Six coarse steps (every cell at 12 dB) and the fine tap 4.
-ven en 0 {vdd}
-venb enb 0 0
-vclamp clamp 0 0
-vfast fast 0 0
-vc1 coarse 0 {vdd}
-vtap4 tap4 0 {vdd}
+* CONTROL LEVELS OF THE RUNNING SEQUENCER
+.include core_levels.sp
 
 * LNA, 100 OHM PER SIDE
 vcm lcm 0 0.9
@@ -32,8 +26,8 @@ rlnan ln vinn 100
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
-xdut vinp vinn voutp voutn vref en enb clamp fast coarse coarse coarse coarse coarse coarse
-+ 0 0 0 0 tap4 0 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
+xdut vinp vinn voutp voutn vref en enb clamp fast c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
++ tap0 tap1 tap2 tap3 tap4 tap5 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
 
 .control
 set num_threads=1

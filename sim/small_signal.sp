@@ -5,33 +5,13 @@ dulcet-echo at one code: gain, flatness and noise of the core
 .include ../build/xschem/vga_gain_cell.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
-.param vdd=1.8 code=40 fsig=5meg
+.param vdd=1.8 code=40
 
-* GAIN LAW
-* The sequencer's decode, for the static control levels of the small-signal runs.
-.param coarse={min(6, floor(code/6))} fine={code - 6*coarse}
-.param s3={min(coarse, 2)} s2={min(max(coarse - 2, 0), 2)} s1={max(coarse - 4, 0)}
-
-* SUPPLIES AND CONTROL LEVELS
+* SUPPLY, REFERENCE AND CONTROL LEVELS
 vavdd avdd 0 {vdd}
 vref vrefs 0 1.2
 rref vrefs vref 1k
-ven en 0 {vdd}
-venb enb 0 0
-vclamp clamp 0 0
-vfast fast 0 0
-vc1_0 c1_0 0 {vdd*min(s1, 1)}
-vc1_1 c1_1 0 {vdd*floor(s1/2)}
-vc2_0 c2_0 0 {vdd*min(s2, 1)}
-vc2_1 c2_1 0 {vdd*floor(s2/2)}
-vc3_0 c3_0 0 {vdd*min(s3, 1)}
-vc3_1 c3_1 0 {vdd*floor(s3/2)}
-vtap0 tap0 0 {vdd*(1 - min(abs(fine - 0), 1))}
-vtap1 tap1 0 {vdd*(1 - min(abs(fine - 1), 1))}
-vtap2 tap2 0 {vdd*(1 - min(abs(fine - 2), 1))}
-vtap3 tap3 0 {vdd*(1 - min(abs(fine - 3), 1))}
-vtap4 tap4 0 {vdd*(1 - min(abs(fine - 4), 1))}
-vtap5 tap5 0 {vdd*(1 - min(abs(fine - 5), 1))}
+.include ../benches/core_levels.sp
 
 * LNA, 100 OHM PER SIDE
 vcm lcm 0 0.9

@@ -1,7 +1,7 @@
 #!/bin/sh
-# Icarus run of the sequencer's testbench, printing its reset figure for signoff.
-# The count of failed checks is printed as rtl_failures: the specification's logic bench is the one
-# around the real-number model, which this testbench is not.
+# Icarus run of the sequencer's testbench, printing its figures for signoff.
+# Failed checks print as rtl_failures, kept apart from the failures of the testbench around the
+# real-number model.
 set -e
 cd "$(dirname "$0")/.."
 out="${SIGNOFF_DIR:-build/rtl}"

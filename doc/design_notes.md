@@ -48,9 +48,11 @@ probe with current meters between the leaves for the gain and HD3 notes.
 - **HD3 at code 0 was -36.8 dBc.** Each unity cell added about -45 dBc at 0.6 modulation. At the
   current peaks the output cascode had only 56 mV of margin, so its Vsg rose and pushed the units
   into triode with unequal Vds; the static transfer had a cubic term of 1.75 % of the linear one.
-  Shorter units made it worse. Widening the PMOS cascodes from 24 to 64 um improves the chain to
-  -42 dBc (96 um gives -43 dBc but costs 0.04 dB of flatness). The row is still missed; the
-  remaining cause is the headroom between a unit at 166 uA and the next diode at 44 uA.
+  Shorter units made it worse. Widening the PMOS cascodes from 24 to 64 um improves the chain
+  probe (static controls, 5 MHz, tap 0) to -42 dBc; 96 um gives -43 dBc but costs 0.04 dB of
+  flatness. The whole-macro `tran` bench with the sequencer still reads -35.2 dBc at code 0 at
+  tt, so a further cause acts there that the probe does not show; it is not found yet. The row is
+  missed.
 
 - **Gain falls at ff.** At ff, 1.89 V, 85 C the lvt diodes need only about 0.57 V, so the
   inter-cell nodes sit 1.32 V above AVSS and the PMOS output stack of each cell (unit and
