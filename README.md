@@ -26,7 +26,7 @@ runs the wake-up.
 ## Results
 
 The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`)
-on a clean clone of commit ed2f3d4. Every figure comes from the schematic (the xschem leaves with
+on clean clones of commits ed2f3d4 and 111bea8, which gave the same table. Every figure comes from the schematic (the xschem leaves with
 estimated wire loads and the sequencer as kit cells); nothing is extracted yet. Rows that are
 missed or not measured are listed with their reasons in `signoff/pending`.
 
