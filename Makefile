@@ -3,12 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
+
+# OpenROAD's scripts and signoff read these from the environment.
+export PDK_ROOT FLOW_HOME
 KIT := $(PDK_ROOT)/sky130A
 LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-LEAVES := vga_bias vga_input vga_gain_cell vga_output
+LEAVES := vga_bias vga_input vga_gain_cell_p vga_gain_cell_n vga_output
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/dulcet_ctrl.spice
 CONFIG := signoff/dulcet_echo.toml
@@ -17,7 +20,8 @@ CORNER ?= tt
 GAIN ?= 40
 CORNERS := tt ss ff
 
-.PHONY: all build kit check-corner check-gain sim corners wake test check own-tests rtl-test clean
+.PHONY: all build kit check-corner check-gain sim corners wake wake-mismatch coarse-steps crossings \
+	test check own-tests rtl-test clean
 
 all: build
 
@@ -63,6 +67,21 @@ corners: build
 
 wake: build
 	signoff sim $(CONFIG) wake
+
+# RECORDED RUNS
+# Too long for CI; each writes its table to doc/runs with the command and commit.
+RUNS := runs/dulcet_echo_runs.toml
+
+wake-mismatch: build
+	signoff sim $(RUNS) wake --corner tt,ss,ff --samples 12 --at code=20,40 --out build/runs/wake_mismatch || true
+	$(PYTHON) runs/record.py build/runs/wake_mismatch doc/runs/wake_mismatch.md --command "make wake-mismatch" \
+		--title "Wake-up with 12 mismatch samples, codes 20 and 40"
+
+coarse-steps: build
+	signoff sim $(RUNS) coarse_step_long --corner tt,ss,ff --samples 12 --at step=1,2,3 --at tstop=3.1e-6 \
+		--out build/runs/coarse_steps || true
+	$(PYTHON) runs/record.py build/runs/coarse_steps doc/runs/coarse_steps.md --command "make coarse-steps" \
+		--title "Coarse steps 35 to 36, 17 to 18 and 5 to 6 with 12 mismatch samples"
 
 # The sequencer's testbench alone; signoff runs the same script as its logic bench.
 rtl-test:

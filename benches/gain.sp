@@ -2,7 +2,8 @@ dulcet-echo gain at 10 MHz over codes 0 to 40, flatness at 40, input common mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/vga_bias.spice
 .include ../build/xschem/vga_input.spice
-.include ../build/xschem/vga_gain_cell.spice
+.include ../build/xschem/vga_gain_cell_p.spice
+.include ../build/xschem/vga_gain_cell_n.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
 .param vdd=1.8 code=0
@@ -26,7 +27,7 @@ rlnan ln vinn 100
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
-xdut vinp vinn voutp voutn vref en enb clamp fast c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
+xdut vinp vinn voutp voutn vref en enb clamp fast settle c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
 + tap0 tap1 tap2 tap3 tap4 tap5 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
 
 .control

@@ -1,4 +1,5 @@
-* The pins driven as a chip would, at gain code {code} with a tone at {fsig}.
+* The pins driven as a chip would, at gain code {code} with a tone at {fsig} and {phase} degrees.
+.param phase=0
 
 * REFERENCE
 vref vrefs 0 1.2
@@ -26,7 +27,7 @@ rg5 g5s g5 1k
 
 * LNA, 100 OHM PER SIDE, 0.5 VPP OUT AT THE NOMINAL GAIN
 vcm lcm 0 0.9
-vsig lp lcm sin(0 {0.125*10**(-code/20)} {fsig})
+vsig lp lcm sin(0 {0.125*10**(-code/20)} {fsig} 0 0 {phase})
 esig ln lcm lp lcm -1
 rlnap lp vinp 100
 rlnan ln vinn 100

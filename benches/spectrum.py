@@ -147,6 +147,26 @@ def offset_figures(args):
     return figures
 
 
+def wake_offset_figures(args):
+    """Output DC over one period of the tone from a fixed delay after READY, in each record, and the worst."""
+    figures = {}
+    worst = None
+    for item in args.records:
+        label, spec = item.split("=", 1)
+        path, frequency = spec.rsplit("@", 1)
+        frequency = float(frequency)
+        names, data = read_record(path)
+        time = data[:, 0]
+        start = crossing(time, column(names, data, args.ready_column), args.ready_level) + args.after
+        mask = window(time, start, frequency, args.periods)
+        grid = np.linspace(time[mask][0], time[mask][-1], 4000)
+        level = abs(np.interp(grid, time[mask], column(names, data, args.output)[mask]).mean())
+        figures[f"dc_wake_{label}_mv"] = level * 1e3
+        worst = level if worst is None else max(worst, level)
+    figures["dc_wake_mv"] = worst * 1e3
+    return figures
+
+
 def hd3_figures(args):
     figures = {}
     worst = None
@@ -212,9 +232,17 @@ def main(argv=None):
     offset.add_argument("--periods", type=int, default=1)
     offset.add_argument("--output", type=int, default=2)
 
+    wake = commands.add_parser("wake-offset", help="output DC after READY in several records, and the worst")
+    wake.add_argument("records", nargs="+", help="LABEL=FILE@FREQ, the tone's frequency in Hz")
+    wake.add_argument("--ready-column", type=int, required=True)
+    wake.add_argument("--ready-level", type=float, default=0.9)
+    wake.add_argument("--after", type=float, default=55e-9, help="wait after the rise, s")
+    wake.add_argument("--periods", type=int, default=1)
+    wake.add_argument("--output", type=int, default=2)
+
     args = parser.parse_args(argv)
     run = {"gain": gain_figures, "hd3": hd3_figures, "settle": settle_figures,
-           "offset": offset_figures}[args.command]
+           "offset": offset_figures, "wake-offset": wake_offset_figures}[args.command]
     try:
         figures = run(args)
     except (RecordError, ValueError) as error:

@@ -2,7 +2,8 @@ dulcet-echo wake-up: PD release to settled gain at code 40, with the sequencer
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/vga_bias.spice
 .include ../build/xschem/vga_input.spice
-.include ../build/xschem/vga_gain_cell.spice
+.include ../build/xschem/vga_gain_cell_p.spice
+.include ../build/xschem/vga_gain_cell_n.spice
 .include ../build/xschem/vga_output.spice
 .include ../build/ctrl/dulcet_ctrl.spice
 .include ../spice/dulcet_echo.spice

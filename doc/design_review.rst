@@ -136,3 +136,111 @@ Second review
      - A configuration of kind analog that puts the extracted core back into the whole circuit and
        repeats both rows at the locked limits, corners and samples.
      - *To come* with the drawn core; both rows stay open until it passes.
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists, benches and clean-clone CI waveforms were read as a design review, and
+the revised plan was read once more by a reviewer who had no part in it. Rows 13 to 20 come from
+the first cut, rows 21 to 25 from the revised plan. The fix named is the one built in this
+revision; the figures that the tests give are in the README's table and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - tt, code 0, 5 MHz at full scale: the cells' RC-timed bypass opened 30 ns after the input
+       was released and held the echo, -223 mV of output DC 100 ns after READY, decaying at
+       0.1 V/us.
+     - serious
+     - The sequencer counts every wake-up phase. Its SETTLE output runs the cells' DC loops fast
+       for the first 24 clocks after PD release and for the first 4 clocks of FAST after a coarse
+       step, always while the input is blanked. No analog timer is left in the cells.
+     - ``wake_dc`` bench: output DC from 55 ns after READY at 2 and 5 MHz, each at 0 and 90
+       degrees of echo phase, every corner (row ``offset_after_wake``); the sequencer's Icarus
+       testbench checks SETTLE's edges.
+   * - 14
+     - ff, 85 C, code 0: the next pfet_01v8_lvt diode left 0.43 V for a PMOS unit at 168 uA and
+       its cascode; gain 1.5 dB low and HD3 -32 dBc.
+     - serious
+     - The cells alternate in polarity, vga_gain_cell_p for cells 1 and 3 and vga_gain_cell_n for
+       cell 2, with the DC banks beside the next diode and NMOS loads in the output stage.
+     - ``headroom`` bench: every device that carries current with 0.1 V or more across it, in
+       every leaf, at both peaks of a full-scale echo at codes 0 and 40, input common mode 0.85
+       and 0.95 V, every corner (row ``headroom``).
+   * - 15
+     - tt: the ``tran`` window started 100 ns after READY, inside the capture of row 13.
+     - serious
+     - HD3 is read in steady state: the run starts from the operating point of the core with
+       static control levels, where every slow loop sits at its settled level, and the window
+       starts two periods in. Settling stays with ``wake``.
+     - ``tran`` bench; it prints its window and the reason.
+   * - 16
+     - ss, 85 C, +40 dB: 30.9 nV/rtHz, with the input stage alone at 23.6 nV/rtHz at tt.
+     - serious
+     - Input stage and cell 1 sized to the plan's per-device noise table.
+     - ``noise`` bench: each device's share at the pins, and each leaf's, from
+       ``benches/noise_shares.py``; ``doc/design_notes.md`` sets them beside the table.
+   * - 17
+     - tt, code 40: the tap-to-load pole near 45 MHz took 0.44 dB at 15 MHz (0.78 dB at ss with
+       mismatch).
+     - serious
+     - See row 23.
+     - ``flatness`` row; the output stage's bench prints the pole at every corner.
+   * - 18
+     - tt, code 40: a 10 mV common-mode input step moved the output common mode by 575 mV.
+     - serious
+     - See row 24.
+     - ``cm_step`` bench, every corner (row ``cm_step_output``).
+   * - 19
+     - ``make build`` with FLOW_HOME unset: OpenROAD's script reads ``::env(FLOW_HOME)`` and
+       stops.
+     - minor
+     - The Makefile exports PDK_ROOT and FLOW_HOME.
+     - The README's two commands in a shell with both unset.
+   * - 20
+     - The leaves were label-only sheets written by scripts.
+     - minor
+     - The leaves are hand-maintained xschem sheets with the signal path wired; ``xschem/gen``
+       is gone.
+     - Reading the sheets.
+   * - 21
+     - Code 0: five coherent terms of -55 dBc (V-to-I, three cells, output stage) sum to
+       -43 dBc.
+     - serious
+     - Each of the five blocks is held to -60 dBc on its own block bench at its full-scale
+       modulation.
+     - Block benches at every corner (rows ``hd3_input``, ``hd3_cell_p``, ``hd3_cell_n``,
+       ``hd3_output``).
+   * - 22
+     - Codes 0 to 29: at A = 1 the bank was empty, so a sink-only trim could not raise a diode
+       that sat low.
+     - serious
+     - Each bank is (A - 1) x 105 uA plus a fixed 10 uA, with a trim that spans the 10 uA both
+       ways and is reset in PD; the settle phase runs after every coarse change.
+     - ``make coarse-steps``: 12 samples at every corner for steps 35 to 36, 17 to 18 and 5 to 6,
+       recorded in ``doc/runs``.
+   * - 23
+     - Code 40: R_tap/2 of 3.1 kOhm (3.7 kOhm at ss) into 0.5 pF puts the tap pole at 102 MHz
+       (86 MHz at ss) even with an ideal switch.
+     - serious
+     - A MIM capacitor across R_in with R_in C = (R_tap/2) C_L at tap 4, so pole and zero follow
+       res_high_po together.
+     - ``flatness`` at every corner with 12 samples; ``loop_vi`` with the capacitor in place.
+   * - 24
+     - The triode device puts about 1.2 pF of gate at the centre of R_in; its charging current
+       reaches cell 1 through M2.
+     - serious
+     - See the input stage's notes in ``doc/design_notes.md``.
+     - ``cm_step`` bench, every corner (row ``cm_step_output``).
+   * - 25
+     - gm of 1 mS per OTA pair device gives 5.1 nV/rtHz per OTA, 7.3 for two, not 5.0.
+     - minor
+     - Budget line restated at 7.5 nV/rtHz; total 22.2 nV/rtHz.
+     - ``noise`` bench shares.

@@ -2,7 +2,8 @@ dulcet-echo at one code: gain, flatness and noise of the core
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/vga_bias.spice
 .include ../build/xschem/vga_input.spice
-.include ../build/xschem/vga_gain_cell.spice
+.include ../build/xschem/vga_gain_cell_p.spice
+.include ../build/xschem/vga_gain_cell_n.spice
 .include ../build/xschem/vga_output.spice
 .include ../spice/dulcet_echo.spice
 .param vdd=1.8 code=40

@@ -8,17 +8,18 @@ module dulcet_ctrl_tb;
   logic       clk = 1'b0;
   logic       pd = 1'b1;
   logic [5:0] gain = 6'd0;
-  logic en, enb, clamp, fast, ready;
+  logic en, enb, clamp, fast, settle, ready;
   logic [1:0] c1, c2, c3;
   logic [5:0] tap;
 
   int failures = 0;
   int unknowns = 0;
   int fast_clocks;
+  int settle_clocks;
 
   dulcet_ctrl dut (
       .CLK(clk), .PD(pd), .GAIN(gain), .EN(en), .ENB(enb), .CLAMP(clamp), .FAST(fast),
-      .READY(ready), .C1(c1), .C2(c2), .C3(c3), .TAP(tap)
+      .SETTLE(settle), .READY(ready), .C1(c1), .C2(c2), .C3(c3), .TAP(tap)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -68,36 +69,43 @@ module dulcet_ctrl_tb;
 
   // Every output is checked for X and Z at each falling edge once PD has been applied.
   always @(negedge clk) begin
-    if ((^{en, enb, clamp, fast, ready, c1, c2, c3, tap}) === 1'bx) begin
+    if ((^{en, enb, clamp, fast, settle, ready, c1, c2, c3, tap}) === 1'bx) begin
       unknowns++;
-      $display("UNKNOWN at %0t ps: en=%b enb=%b clamp=%b fast=%b ready=%b c=%b %b %b tap=%b",
-               $time, en, enb, clamp, fast, ready, c1, c2, c3, tap);
+      $display("UNKNOWN at %0t ps: en=%b enb=%b clamp=%b fast=%b settle=%b ready=%b c=%b %b %b tap=%b",
+               $time, en, enb, clamp, fast, settle, ready, c1, c2, c3, tap);
     end
   end
 
-  // Wake-up from PD: READY rises on exactly the 32nd rising edge after release.
+  // Wake-up from PD: READY rises on exactly the 32nd rising edge after release, and the cells'
+  // settle phase ends on the 24th, inside the clamp.
   task automatic wake_and_count(input real release_offset);
     int edges;
+    int settle_end;
     pd = 1'b1;
     repeat (3) @(posedge clk);
     #(release_offset);
     pd = 1'b0;
     edges = 0;
+    settle_end = 0;
     while (!ready && edges < 100) begin
       @(posedge clk);
       edges++;
       #1;
       if (edges == 2 && !(en && !enb)) fail("EN not raised by the second edge");
       if (edges < 32 && (ready || !clamp || !fast)) fail($sformatf("released early at edge %0d", edges));
+      if (!settle && settle_end == 0) settle_end = edges;
+      if (settle_end != 0 && settle) fail($sformatf("SETTLE raised again at edge %0d", edges));
     end
     if (edges != 32) fail($sformatf("READY after %0d edges, expected 32", edges));
+    if (settle_end != 24) fail($sformatf("SETTLE fell at edge %0d, expected 24", settle_end));
     if (clamp) fail("CLAMP still high with READY");
+    if (settle) fail("SETTLE still high with READY");
   endtask
 
   // STIMULUS
   initial begin
     #(PERIOD * 2.3);
-    if (!(clamp && fast && !ready && !en && enb && tap == 0 && c1 == 0 && c2 == 0 && c3 == 0))
+    if (!(clamp && fast && settle && !ready && !en && enb && tap == 0 && c1 == 0 && c2 == 0 && c3 == 0))
       fail("reset state");
 
     wake_and_count(3.0);
@@ -110,29 +118,37 @@ module dulcet_ctrl_tb;
       #1 check_code(code);
     end
 
-    // A coarse step raises FAST for eight clocks; a fine step does not.
+    // A coarse step raises FAST for eight clocks and SETTLE for the first four; a fine step
+    // raises neither.
     @(posedge clk);
     #2 gain = 6'd17;
     repeat (12) @(posedge clk);
     #2 gain = 6'd18;
     fast_clocks = 0;
+    settle_clocks = 0;
     begin
       repeat (20) begin
         @(posedge clk);
         #1 if (fast) fast_clocks++;
+        if (settle) begin
+          settle_clocks++;
+          if (!fast) fail("SETTLE high without FAST");
+          if (fast_clocks > 4) fail("SETTLE high in the last clocks of FAST");
+        end
       end
       if (fast_clocks != 8) fail($sformatf("FAST high for %0d clocks after a coarse step", fast_clocks));
+      if (settle_clocks != 4) fail($sformatf("SETTLE high for %0d clocks after a coarse step", settle_clocks));
     end
     #2 gain = 6'd19;
     repeat (6) begin
       @(posedge clk);
-      #1 if (fast) fail("FAST raised by a fine step");
+      #1 if (fast || settle) fail("FAST or SETTLE raised by a fine step");
     end
 
     // PD acts at once, without a clock edge.
     #3 pd = 1'b1;
     #1;
-    if (en || !enb || ready || !clamp || tap != 0) fail("PD did not reset the outputs at once");
+    if (en || !enb || ready || !clamp || !settle || tap != 0) fail("PD did not reset the outputs at once");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknowns);

@@ -131,6 +131,33 @@ class Spectrum(unittest.TestCase):
             self.assertAlmostEqual(figures["dc_b_mv"], 20.0, delta=0.2)
             self.assertAlmostEqual(figures["dc_mv"], 40.0, delta=0.2)
 
+    def test_wake_offset_after_ready(self):
+        ready = np.where(self.time > 0.4e-6, 1.8, 0.0)
+        vout = self.tone(0.25, freq=2e6) + np.where(self.time > 0.45e-6, 0.03, -0.2)
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout, ready)
+        code, figures = run("wake-offset", f"a={record}@2e6", "--ready-column", 3)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["dc_wake_a_mv"], 30.0, delta=0.3)
+        self.assertAlmostEqual(figures["dc_wake_mv"], 30.0, delta=0.3)
+
+    def test_wake_offset_worst_in_both_orders(self):
+        ready = np.where(self.time > 0.4e-6, 1.8, 0.0)
+        first = write_record(self.dir / "a.txt", self.time, self.tone(0.01),
+                             self.tone(0.25, freq=5e6) - 0.012, ready)
+        second = write_record(self.dir / "b.txt", self.time, self.tone(0.01),
+                              self.tone(0.25, freq=2e6) + 0.025, ready)
+        for order in ((f"a={first}@5e6", f"b={second}@2e6"), (f"b={second}@2e6", f"a={first}@5e6")):
+            code, figures = run("wake-offset", *order, "--ready-column", 3)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["dc_wake_a_mv"], 12.0, delta=0.3)
+            self.assertAlmostEqual(figures["dc_wake_b_mv"], 25.0, delta=0.3)
+            self.assertAlmostEqual(figures["dc_wake_mv"], 25.0, delta=0.3)
+
+    def test_wake_offset_fails_without_ready(self):
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), self.tone(0.25), 0 * self.time)
+        code, _ = run("wake-offset", f"a={record}@5e6", "--ready-column", 3)
+        self.assertNotEqual(code, 0)
+
     # BAD INPUT
     def test_missing_record_fails(self):
         code, _ = run("gain", self.dir / "none.txt", "--freq", FREQ, "--code", 20)

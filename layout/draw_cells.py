@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from floorplans import FLOORPLANS
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+# LAYERS
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
+VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
+
+# RULES, NM
+TRACK_WIDTH, TRACK_PITCH = 320, 600      # met2, 0.085 around via1 on both sides
+TRUNK_WIDTH, TRUNK_PITCH = 400, 800      # met3
+VIA1_SIZE, VIA2_SIZE = 150, 200
+PAD_X, PAD_Y = 260, 320                  # met1 around via1, 0.055 and 0.085 enclosure
+DEVICE_GAP = 500                         # between device cells in a row
+TAP_WIDTH, LICON_SIZE, LICON_PITCH = 170, 170, 340
+TAP_CLEAR = 600                          # tap strip to the device cells' edge
+CHANNEL_MARGIN = 500
+
+
+# SCHEMATIC
+def read_schematic(cell):
+    """Devices of the xschem netlist: name -> model, nets, parameters."""
+    path = ROOT / "build" / "xschem" / f"{cell}.spice"
+    text = re.sub(r"\n\+", " ", path.read_text())
+    devices, ports = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx" and ports is not None:
+            model = next(w for w in words if w.startswith("sky130_fd_pr__"))
+            index = words.index(model)
+            params = dict(w.split("=", 1) for w in words[index + 1:] if "=" in w)
+            devices[words[0]] = {"model": model[len("sky130_fd_pr__"):], "nets": words[1:index], "params": params}
+    if ports is None:
+        raise SystemExit(f"draw_cells.py: no .subckt in {path}")
+    return ports, devices
+
+
+def mos_key(device):
+    params = device["params"]
+    width, length, fingers = float(params["W"]), float(params["L"]), int(params.get("nf", 1))
+    return (device["model"], round(width / fingers, 3), length, fingers)
+
+
+# DEVICE CELLS
+# Magic's generators draw every transistor, so the kit's own rules shape each device. Gate
+# contacts are on top only, which leaves the source and drain strips free to run down.
+def generate_devices(keys, folder):
+    script = ["load devices -silent"]
+    for index, (model, width, length, fingers) in enumerate(keys):
+        script += [f"box {index * 40}um 0um {index * 40}um 0um",
+                   f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} nf {fingers} "
+                   f"guard 0 topc 1 botc 0 full_metal 1"]
+    script += ["select top cell", f"gds write {folder}/devices.gds", "quit -noprompt"]
+    (folder / "devices.tcl").write_text("\n".join(script) + "\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "libs.tech/magic/sky130A.magicrc"),
+                             str(folder / "devices.tcl")], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "devices.log").write_text(result.stdout + result.stderr)
+    if not (folder / "devices.gds").is_file():
+        raise SystemExit(f"draw_cells.py: Magic wrote no devices, see {folder}/devices.log")
+
+
+def shapes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    return [] if index is None else [s.bbox() for s in cell.shapes(index).each() if not s.is_text()]
+
+
+def terminals(layout, cell):
+    """Source and drain strips, left to right, and the gate pads above the diffusion."""
+    diffusion = shapes(layout, cell, DIFF)[0]
+    metal = shapes(layout, cell, MET1)
+    strips = sorted((b for b in metal if b.height() > b.width() and b.top <= diffusion.top + 10), key=lambda b: b.left)
+    pads = [b for b in metal if b.bottom > diffusion.top]
+    if len(strips) < 2 or not pads:
+        raise SystemExit(f"draw_cells.py: cannot read the terminals of {cell.name}")
+    return strips, pads
+
+
+# WIRING
+class Sheet:
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(int(left), int(bottom), int(right), int(top)))
+
+    def via1(self, x, y):
+        self.box(MET1, x - PAD_X // 2, y - PAD_Y // 2, x + PAD_X // 2, y + PAD_Y // 2)
+        self.box(VIA1, x - VIA1_SIZE // 2, y - VIA1_SIZE // 2, x + VIA1_SIZE // 2, y + VIA1_SIZE // 2)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - VIA2_SIZE // 2, y - VIA2_SIZE // 2, x + VIA2_SIZE // 2, y + VIA2_SIZE // 2)
+
+    def tap_strip(self, left, right, y, well):
+        """A tap strip of the row's well type, tied through its left end to a met1 stub."""
+        implant = NSDM if well == "n" else PSDM
+        self.box(TAP, left, y, right, y + TAP_WIDTH)
+        self.box(LI, left, y, right, y + TAP_WIDTH)
+        self.box(implant, left - 125, y - 125, right + 125, y + TAP_WIDTH + 125)
+        x = left + 120
+        while x + LICON_SIZE <= right - 120:
+            self.box(LICON, x, y, x + LICON_SIZE, y + LICON_SIZE)
+            x += LICON_PITCH
+        self.box(MCON, left + 120, y, left + 290, y + 170)
+        self.box(MET1, left + 60, y - 30, left + 350, y + 200)
+        return left + 205
+
+
+def draw(cell, folder):
+    plan = FLOORPLANS[cell]
+    ports, devices = read_schematic(cell)
+
+    # DEVICES PER ROW
+    rows = []
+    for row in plan["rows"]:
+        names = []
+        for name in row["devices"]:
+            if name.startswith("DUMMY"):
+                model, template = name.split(":")[1], name.split(":")[2]
+                rail = row["rail"]
+                devices[name + f"#{len(devices)}"] = dict(devices[template], nets=[rail, rail, rail, rail], model=model)
+                names.append(name + f"#{len(devices) - 1}")
+            elif name.endswith(("/a", "/b")) and name[:-2] in devices:
+                # One half of a unit, so that both halves sit about the array's centre.
+                whole = devices[name[:-2]]
+                params = dict(whole["params"], W=str(float(whole["params"]["W"]) / 2),
+                              nf=str(int(whole["params"].get("nf", 1)) // 2))
+                devices[name] = dict(whole, params=params, half=name[:-2])
+                names.append(name)
+            elif name in devices:
+                names.append(name)
+            else:
+                raise SystemExit(f"draw_cells.py: {cell} has no device {name}")
+        rows.append(dict(row, devices=names))
+    placed = {name for row in rows for name in row["devices"]}
+    placed_whole = placed | {devices[name]["half"] for name in placed if "half" in devices[name]}
+    missing = sorted(name for name in devices if name not in placed_whole and not name.startswith("DUMMY")
+                     and "half" not in devices[name])
+    if missing:
+        raise SystemExit(f"draw_cells.py: {cell}: devices not in the floor plan: {' '.join(missing)}")
+
+    keys = sorted({mos_key(devices[name]) for name in placed})
+    generate_devices(keys, folder)
+    library = db.Layout()
+    library.read(str(folder / "devices.gds"))
+    holder = library.cell("devices")
+    variant = {}
+    for instance in holder.each_inst():
+        variant[keys[round(instance.trans.disp.x / 40000)]] = instance.cell_index
+
+    layout = db.Layout()
+    layout.dbu = library.dbu
+    top = layout.create_cell(cell)
+    mapping = {}
+    for key, index in variant.items():
+        target = layout.create_cell(library.cell(index).name)
+        target.copy_tree(library.cell(index))
+        mapping[key] = target
+    sheet = Sheet(layout, top)
+
+    # ROWS AND CHANNELS
+    # Each row has a channel of met2 tracks below it for sources and drains and one above it
+    # for gates, one track for each net. Every track runs right to that net's met3 trunk.
+    tracks = []      # (net, y, left x)
+    vias = []        # (net, x, y) on met2 tracks
+    y = 0
+    for row in rows:
+        row_devices = [(name, devices[name]) for name in row["devices"]]
+        cells = [mapping[mos_key(device)] for _, device in row_devices]
+        height = max(c.bbox().height() for c in cells)
+        bottom_nets, top_nets = [], []
+        for name, device in row_devices:
+            drain, gate, source = device["nets"][:3]
+            for net in (source, drain):
+                if net not in bottom_nets:
+                    bottom_nets.append(net)
+            if gate not in top_nets:
+                top_nets.append(gate)
+        if row["rail"] not in bottom_nets:
+            bottom_nets.append(row["rail"])
+
+        bottom_y = {net: y + CHANNEL_MARGIN + k * TRACK_PITCH for k, net in enumerate(bottom_nets)}
+        y = y + CHANNEL_MARGIN + len(bottom_nets) * TRACK_PITCH
+        strip_low = y + TAP_CLEAR
+        device_bottom = strip_low + TAP_WIDTH + TAP_CLEAR
+        device_top = device_bottom + height
+        strip_high = device_top + TAP_CLEAR
+        y = strip_high + TAP_WIDTH + CHANNEL_MARGIN
+        top_y = {net: y + k * TRACK_PITCH for k, net in enumerate(top_nets)}
+        y = y + len(top_nets) * TRACK_PITCH + CHANNEL_MARGIN
+
+        x = 2000
+        for (name, device), device_cell in zip(row_devices, cells):
+            box = device_cell.bbox()
+            origin_x = x - box.left
+            centre = device_bottom - box.bottom
+            top.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(db.Point(origin_x, centre))))
+            drain, gate, source = device["nets"][:3]
+            strips, pads = terminals(layout, device_cell)
+            for k, strip in enumerate(strips):
+                net = source if k % 2 == 0 else drain
+                middle = origin_x + strip.center().x
+                track = bottom_y[net]
+                sheet.box(MET1, middle - strip.width() // 2, track, middle + strip.width() // 2, centre + strip.bottom)
+                sheet.via1(middle, track)
+                vias.append((net, middle, track))
+            left = origin_x + min(p.left for p in pads)
+            right = origin_x + max(p.right for p in pads)
+            pad_bottom = centre + min(p.bottom for p in pads)
+            pad_top = centre + max(p.top for p in pads)
+            sheet.box(MET1, left, pad_bottom, right, pad_top)
+            middle = (left + right) // 2
+            sheet.box(MET1, middle - 130, pad_bottom, middle + 130, top_y[gate])
+            sheet.via1(middle, top_y[gate])
+            vias.append((gate, middle, top_y[gate]))
+            x += box.width() + DEVICE_GAP
+        row_right = x
+
+        # TAPS AND WELL
+        well = "n" if row["rail"] == plan["supply"] else "p"
+        for strip_y in (strip_low, strip_high):
+            stub_x = sheet.tap_strip(800, row_right, strip_y, well)
+            sheet.box(MET1, stub_x - 130, bottom_y[row["rail"]], stub_x + 130, strip_y + 100)
+            sheet.via1(stub_x, bottom_y[row["rail"]])
+            vias.append((row["rail"], stub_x, bottom_y[row["rail"]]))
+        if well == "n":
+            sheet.box(NWELL, 800 - 180, strip_low - 180, row_right + 180, strip_high + TAP_WIDTH + 180)
+        tracks += [(net, track) for net, track in bottom_y.items()] + [(net, track) for net, track in top_y.items()]
+
+    # SPINE
+    nets = sorted({net for net, _ in tracks})
+    spine_x = max(x for _, x, _ in vias) + 3000
+    trunk_x = {net: spine_x + k * TRUNK_PITCH for k, net in enumerate(nets)}
+    for net, track in tracks:
+        left = min(x for n, x, t in vias if n == net and t == track) - PAD_X // 2
+        sheet.box(MET2, left, track - TRACK_WIDTH // 2, trunk_x[net] + 200, track + TRACK_WIDTH // 2)
+        sheet.via2(trunk_x[net], track)
+    for net in nets:
+        ys = [t for n, t in tracks if n == net]
+        low, high = min(ys) - 200, max(ys) + 200
+        sheet.box(MET3, trunk_x[net] - TRUNK_WIDTH // 2, low, trunk_x[net] + TRUNK_WIDTH // 2, high)
+        if net in ports:
+            for layer in (MET3_LABEL, MET3_PIN):
+                top.shapes(layout.layer(*layer)).insert(db.Text(net, db.Trans(db.Point(trunk_x[net], (low + high) // 2))))
+    missing = [port for port in ports if port not in trunk_x]
+    if missing:
+        raise SystemExit(f"draw_cells.py: {cell}: ports with no wire: {' '.join(missing)}")
+
+    layout.write(str(folder / f"{cell}.gds"))
+    print(f"{cell}: {len(placed)} devices in {len(rows)} rows, {top.bbox().width() / 1000:.1f} x "
+          f"{top.bbox().height() / 1000:.1f} um, {folder / (cell + '.gds')}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        folder = Path(args.out) / cell
+        folder.mkdir(parents=True, exist_ok=True)
+        draw(cell, folder)
+        (Path(args.out) / f"{cell}.gds").write_bytes((folder / f"{cell}.gds").read_bytes())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
