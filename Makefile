@@ -21,7 +21,7 @@ GAIN ?= 40
 CORNERS := tt ss ff
 
 .PHONY: all build kit check-corner check-gain sim corners wake wake-mismatch coarse-steps crossings \
-	test check own-tests rtl-test clean
+	layout extract pex-sim pictures test check own-tests rtl-test clean
 
 all: build
 
@@ -68,6 +68,28 @@ corners: build
 wake: build
 	signoff sim $(CONFIG) wake
 
+# DRAWN CORE
+# The two gain cells are drawn by a script, checked and extracted by signoff with capacitance only.
+DRAWN := vga_gain_cell_p vga_gain_cell_n
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs || exit 1; done
+
+build/layout/%.gds: build/xschem/%.spice layout/draw_cells.py layout/floorplans.py
+	$(PYTHON) layout/draw_cells.py $*
+
+extract: $(LAYOUTS)
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+# The models configuration names the drawn cells' layouts, so its gain bench runs the extracted core.
+pex-sim: extract
+	signoff sim $(CONFIG) gain --corner tt,ss,ff
+	signoff sim $(CONFIG) func --corner $(CORNER)
+
+pictures: $(LAYOUTS)
+	@for cell in $(DRAWN); do $(PYTHON) layout/render_png.py build/layout/$$cell.gds doc/$$cell.png --size 600 || exit 1; done
+
 # RECORDED RUNS
 # Too long for CI; each writes its table to doc/runs with the command and commit.
 RUNS := runs/dulcet_echo_runs.toml
@@ -82,6 +104,17 @@ coarse-steps: build
 		--out build/runs/coarse_steps || true
 	$(PYTHON) runs/record.py build/runs/coarse_steps doc/runs/coarse_steps.md --command "make coarse-steps" \
 		--title "Coarse steps 35 to 36, 17 to 18 and 5 to 6 with 12 mismatch samples"
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+CROSSINGS := ss_hv,ff_lv,ss_lrc,ff_hrc
+CROSSING_BENCHES := input_stage gain_cell_p gain_cell_n output_stage loop_bias startup
+
+crossings: build
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(RUNS) $$bench --corner $(CROSSINGS) --out build/runs/crossings/$$bench || true; \
+	done
+	$(PYTHON) runs/record.py $(CROSSING_BENCHES:%=build/runs/crossings/%) doc/runs/crossings.md --command "make crossings" \
+		--title "Block benches at the crossings of supply, temperature, process and passives"
 
 # The sequencer's testbench alone; signoff runs the same script as its logic bench.
 rtl-test:

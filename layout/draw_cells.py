@@ -17,6 +17,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
 
@@ -29,6 +30,9 @@ DEVICE_GAP = 500                         # between device cells in a row
 TAP_WIDTH, LICON_SIZE, LICON_PITCH = 170, 170, 340
 TAP_CLEAR = 600                          # tap strip to the device cells' edge
 CHANNEL_MARGIN = 500
+ROW_LENGTH = 160000                      # a filled row wraps past this
+STUB_WIDTH, VIA3_SIZE, STACK_PAD = 600, 200, 600
+CAP_CLEAR = 1500                         # a MIM's bottom plate to other met3
 
 
 # SCHEMATIC
@@ -53,8 +57,14 @@ def read_schematic(cell):
     return ports, devices
 
 
+def is_cap(device):
+    return device["model"].startswith("cap_mim")
+
+
 def mos_key(device):
     params = device["params"]
+    if is_cap(device):
+        return (device["model"], float(params["W"]), float(params["L"]), 1)
     width, length, fingers = float(params["W"]), float(params["L"]), int(params.get("nf", 1))
     return (device["model"], round(width / fingers, 3), length, fingers)
 
@@ -65,9 +75,12 @@ def mos_key(device):
 def generate_devices(keys, folder):
     script = ["load devices -silent"]
     for index, (model, width, length, fingers) in enumerate(keys):
-        script += [f"box {index * 40}um 0um {index * 40}um 0um",
-                   f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} nf {fingers} "
-                   f"guard 0 topc 1 botc 0 full_metal 1"]
+        script.append(f"box {index * 40}um 0um {index * 40}um 0um")
+        if model.startswith("cap_mim"):
+            script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length}")
+        else:
+            script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} nf {fingers} "
+                          f"guard 0 topc 1 botc 0 full_metal 1")
     script += ["select top cell", f"gds write {folder}/devices.gds", "quit -noprompt"]
     (folder / "devices.tcl").write_text("\n".join(script) + "\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "libs.tech/magic/sky130A.magicrc"),
@@ -93,6 +106,14 @@ def terminals(layout, cell):
     return strips, pads
 
 
+def plates(layout, cell):
+    """A MIM's top plate and the met4 strip that reaches its bottom plate."""
+    metal = sorted(shapes(layout, cell, MET4), key=lambda b: b.left)
+    if len(metal) != 2:
+        raise SystemExit(f"draw_cells.py: cannot read the plates of {cell.name}")
+    return metal[0], metal[1]
+
+
 # WIRING
 class Sheet:
     def __init__(self, layout, top):
@@ -108,6 +129,12 @@ class Sheet:
     def via2(self, x, y):
         self.box(VIA2, x - VIA2_SIZE // 2, y - VIA2_SIZE // 2, x + VIA2_SIZE // 2, y + VIA2_SIZE // 2)
 
+    def stack(self, x, y):
+        """met4 down to a met2 track."""
+        self.box(MET3, x - STACK_PAD // 2, y - STACK_PAD // 2, x + STACK_PAD // 2, y + STACK_PAD // 2)
+        self.box(VIA3, x - VIA3_SIZE // 2, y - VIA3_SIZE // 2, x + VIA3_SIZE // 2, y + VIA3_SIZE // 2)
+        self.via2(x, y)
+
     def tap_strip(self, left, right, y, well):
         """A tap strip of the row's well type, tied through its left end to a met1 stub."""
         implant = NSDM if well == "n" else PSDM
@@ -122,21 +149,31 @@ class Sheet:
         self.box(MET1, left + 60, y - 30, left + 350, y + 200)
         return left + 205
 
+    def tap_column(self, x, bottom, top, well):
+        """The ring's side, joining the two strips."""
+        implant = NSDM if well == "n" else PSDM
+        self.box(TAP, x, bottom, x + TAP_WIDTH, top)
+        self.box(LI, x, bottom, x + TAP_WIDTH, top)
+        self.box(implant, x - 125, bottom - 125, x + TAP_WIDTH + 125, top + 125)
+        y = bottom + 400
+        while y + LICON_SIZE <= top - 400:
+            self.box(LICON, x, y, x + LICON_SIZE, y + LICON_SIZE)
+            y += LICON_PITCH
 
-def draw(cell, folder):
-    plan = FLOORPLANS[cell]
-    ports, devices = read_schematic(cell)
 
-    # DEVICES PER ROW
-    rows = []
+def expand_rows(cell, plan, devices):
+    """Floor-plan rows with dummies and half units resolved, and fill rows packed."""
+    rows, placed = [], set()
     for row in plan["rows"]:
+        if "fill" in row:
+            continue
         names = []
         for name in row["devices"]:
             if name.startswith("DUMMY"):
                 model, template = name.split(":")[1], name.split(":")[2]
-                rail = row["rail"]
-                devices[name + f"#{len(devices)}"] = dict(devices[template], nets=[rail, rail, rail, rail], model=model)
-                names.append(name + f"#{len(devices) - 1}")
+                dummy = f"{name}#{len(devices)}"
+                devices[dummy] = dict(devices[template], nets=[row["rail"]] * 4, model=model)
+                names.append(dummy)
             elif name.endswith(("/a", "/b")) and name[:-2] in devices:
                 # One half of a unit, so that both halves sit about the array's centre.
                 whole = devices[name[:-2]]
@@ -144,17 +181,61 @@ def draw(cell, folder):
                               nf=str(int(whole["params"].get("nf", 1)) // 2))
                 devices[name] = dict(whole, params=params, half=name[:-2])
                 names.append(name)
+                placed.add(name[:-2])
             elif name in devices:
                 names.append(name)
+                placed.add(name)
             else:
                 raise SystemExit(f"draw_cells.py: {cell} has no device {name}")
         rows.append(dict(row, devices=names))
-    placed = {name for row in rows for name in row["devices"]}
-    placed_whole = placed | {devices[name]["half"] for name in placed if "half" in devices[name]}
-    missing = sorted(name for name in devices if name not in placed_whole and not name.startswith("DUMMY")
-                     and "half" not in devices[name])
+
+    # The rest, in rows by kind and bulk, in netlist order.
+    for row in plan["rows"]:
+        if "fill" not in row:
+            continue
+        kind, rail = row["fill"], row["rail"]
+        chosen = [name for name, device in devices.items() if name not in placed and "half" not in device
+                  and not name.startswith("DUMMY") and device_kind(device) == kind
+                  and (kind == "cap" or device["nets"][3] == rail)]
+        length, names = 0, []
+        for name in chosen:
+            width = 20000 if kind == "cap" else 2000 + 1000 * float(devices[name]["params"]["W"])
+            if names and length + width > ROW_LENGTH:
+                rows.append(dict(rail=rail, devices=names))
+                length, names = 0, []
+            names.append(name)
+            length += width
+            placed.add(name)
+        if names:
+            rows.append(dict(rail=rail, devices=names))
+
+    missing = sorted(name for name, device in devices.items() if name not in placed
+                     and not name.startswith("DUMMY") and "half" not in device)
     if missing:
         raise SystemExit(f"draw_cells.py: {cell}: devices not in the floor plan: {' '.join(missing)}")
+    for row in rows:
+        kinds = {device_kind(devices[name]) for name in row["devices"]}
+        if len(kinds) != 1:
+            raise SystemExit(f"draw_cells.py: {cell}: a row mixes {' and '.join(sorted(kinds))}")
+        for name in row["devices"]:
+            device = devices[name]
+            if not is_cap(device) and device["nets"][3] != row["rail"]:
+                raise SystemExit(f"draw_cells.py: {cell}: {name} has its bulk on {device['nets'][3]}, "
+                                 f"its row on {row['rail']}")
+    return rows
+
+
+def device_kind(device):
+    if is_cap(device):
+        return "cap"
+    return "pmos" if device["model"].startswith("pfet") else "nmos"
+
+
+def draw(cell, folder):
+    plan = FLOORPLANS[cell]
+    ports, devices = read_schematic(cell)
+    rows = expand_rows(cell, plan, devices)
+    placed = [name for row in rows for name in row["devices"]]
 
     keys = sorted({mos_key(devices[name]) for name in placed})
     generate_devices(keys, folder)
@@ -178,22 +259,27 @@ def draw(cell, folder):
     # ROWS AND CHANNELS
     # Each row has a channel of met2 tracks below it for sources and drains and one above it
     # for gates, one track for each net. Every track runs right to that net's met3 trunk.
-    tracks = []      # (net, y, left x)
+    # A row of MIM capacitors has only the upper channel, reached from met4 by stacked vias.
+    tracks = []      # (net, y)
     vias = []        # (net, x, y) on met2 tracks
     y = 0
     for row in rows:
         row_devices = [(name, devices[name]) for name in row["devices"]]
         cells = [mapping[mos_key(device)] for _, device in row_devices]
         height = max(c.bbox().height() for c in cells)
+        capacitors = device_kind(row_devices[0][1]) == "cap"
         bottom_nets, top_nets = [], []
         for name, device in row_devices:
+            if capacitors:
+                top_nets += [net for net in device["nets"][:2] if net not in top_nets]
+                continue
             drain, gate, source = device["nets"][:3]
             for net in (source, drain):
                 if net not in bottom_nets:
                     bottom_nets.append(net)
             if gate not in top_nets:
                 top_nets.append(gate)
-        if row["rail"] not in bottom_nets:
+        if not capacitors and row["rail"] not in bottom_nets:
             bottom_nets.append(row["rail"])
 
         bottom_y = {net: y + CHANNEL_MARGIN + k * TRACK_PITCH for k, net in enumerate(bottom_nets)}
@@ -201,7 +287,7 @@ def draw(cell, folder):
         strip_low = y + TAP_CLEAR
         device_bottom = strip_low + TAP_WIDTH + TAP_CLEAR
         device_top = device_bottom + height
-        strip_high = device_top + TAP_CLEAR
+        strip_high = device_top + TAP_CLEAR + (CAP_CLEAR if capacitors else 0)
         y = strip_high + TAP_WIDTH + CHANNEL_MARGIN
         top_y = {net: y + k * TRACK_PITCH for k, net in enumerate(top_nets)}
         y = y + len(top_nets) * TRACK_PITCH + CHANNEL_MARGIN
@@ -212,6 +298,15 @@ def draw(cell, folder):
             origin_x = x - box.left
             centre = device_bottom - box.bottom
             top.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(db.Point(origin_x, centre))))
+            if capacitors:
+                for plate, net in zip(plates(layout, device_cell), device["nets"][:2]):
+                    middle = origin_x + plate.center().x
+                    sheet.box(MET4, middle - STUB_WIDTH // 2, centre + plate.top - STUB_WIDTH,
+                              middle + STUB_WIDTH // 2, top_y[net] + STACK_PAD // 2)
+                    sheet.stack(middle, top_y[net])
+                    vias.append((net, middle, top_y[net]))
+                x += box.width() + 4 * DEVICE_GAP
+                continue
             drain, gate, source = device["nets"][:3]
             strips, pads = terminals(layout, device_cell)
             for k, strip in enumerate(strips):
@@ -231,30 +326,34 @@ def draw(cell, folder):
             sheet.via1(middle, top_y[gate])
             vias.append((gate, middle, top_y[gate]))
             x += box.width() + DEVICE_GAP
-        row_right = x
+        row_right = x + 400
+        tracks += [(net, track) for net, track in bottom_y.items()] + [(net, track) for net, track in top_y.items()]
+        if capacitors:
+            continue
 
-        # TAPS AND WELL
-        well = "n" if row["rail"] == plan["supply"] else "p"
+        # GUARD RING AND WELL
+        well = "n" if device_kind(row_devices[0][1]) == "pmos" else "p"
         for strip_y in (strip_low, strip_high):
             stub_x = sheet.tap_strip(800, row_right, strip_y, well)
             sheet.box(MET1, stub_x - 130, bottom_y[row["rail"]], stub_x + 130, strip_y + 100)
             sheet.via1(stub_x, bottom_y[row["rail"]])
             vias.append((row["rail"], stub_x, bottom_y[row["rail"]]))
+        for column_x in (800, row_right - TAP_WIDTH):
+            sheet.tap_column(column_x, strip_low, strip_high + TAP_WIDTH, well)
         if well == "n":
             sheet.box(NWELL, 800 - 180, strip_low - 180, row_right + 180, strip_high + TAP_WIDTH + 180)
-        tracks += [(net, track) for net, track in bottom_y.items()] + [(net, track) for net, track in top_y.items()]
 
     # SPINE
     nets = sorted({net for net, _ in tracks})
     spine_x = max(x for _, x, _ in vias) + 3000
     trunk_x = {net: spine_x + k * TRUNK_PITCH for k, net in enumerate(nets)}
     for net, track in tracks:
-        left = min(x for n, x, t in vias if n == net and t == track) - PAD_X // 2
+        left = min(x for n, x, t in vias if n == net and t == track) - STACK_PAD // 2
         sheet.box(MET2, left, track - TRACK_WIDTH // 2, trunk_x[net] + 200, track + TRACK_WIDTH // 2)
         sheet.via2(trunk_x[net], track)
     for net in nets:
         ys = [t for n, t in tracks if n == net]
-        low, high = min(ys) - 200, max(ys) + 200
+        low, high = min(ys) - 400, max(ys) + 400
         sheet.box(MET3, trunk_x[net] - TRUNK_WIDTH // 2, low, trunk_x[net] + TRUNK_WIDTH // 2, high)
         if net in ports:
             for layer in (MET3_LABEL, MET3_PIN):

@@ -10,21 +10,25 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("out", help="the --out folder of a signoff sim run")
+    parser.add_argument("outs", nargs="+", help="the --out folders of signoff sim runs")
     parser.add_argument("record", help="markdown file to write")
     parser.add_argument("--command", required=True, help="the make command that ran it")
     parser.add_argument("--title", required=True)
     args = parser.parse_args(argv)
 
-    table = Path(args.out) / "spec" / "table.md"
-    values = Path(args.out) / "spec" / "values.csv"
-    if not table.is_file() or not values.is_file():
-        print(f"record.py: {args.out} holds no spec table; the run did not finish", file=sys.stderr)
-        return 1
-    rows = list(csv.DictReader(values.open()))
-    if not rows:
-        print(f"record.py: {values} is empty", file=sys.stderr)
-        return 1
+    tables, rows = [], []
+    for out in args.outs:
+        table = Path(out) / "spec" / "table.md"
+        values = Path(out) / "spec" / "values.csv"
+        if not table.is_file() or not values.is_file():
+            print(f"record.py: {out} holds no spec table; the run did not finish", file=sys.stderr)
+            return 1
+        found = list(csv.DictReader(values.open()))
+        if not found:
+            print(f"record.py: {values} is empty", file=sys.stderr)
+            return 1
+        tables.append(table.read_text().strip())
+        rows += found
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
@@ -34,7 +38,7 @@ def main(argv=None):
     lines = [f"# {args.title}", "",
              f"Written by runs/record.py from `{args.command}` on {state}. The netlists were: "
              f"{', '.join(netlists)}.", "",
-             "## Rows", "", table.read_text().strip(), "",
+             "## Rows", "", "\n\n".join(tables), "",
              "## Every value", "", "| Row | Where | Value | Unit |", "|---|---|---|---|"]
     lines += [f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} |" for row in rows]
     Path(args.record).parent.mkdir(parents=True, exist_ok=True)
