@@ -125,7 +125,7 @@ test:
 	.ci/run
 
 # Build from source, sign off every configuration, run the project's own tests, print what is open.
-check: build
+check: build $(LAYOUTS)
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \
