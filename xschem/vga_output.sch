@@ -95,77 +95,78 @@ N -20 -1240 -20 -1320 {}
 N -20 -1320 -20 -1400 {}
 N -20 -1400 -20 -1480 {}
 C {lab_pin.sym} -20 -40 0 1 {name=lRP_b sig_type=std_logic lab=AVSS}
-T {TAP SWITCHES: nfet 2/0.15 and pfet_01v8_lvt 4/0.35,
-small, because their capacitance sits on the port
-beside the 0.5 pF load (tap-to-load pole)} 440 -1880 0 0 0.25 0.25 {}
+T {TAP SWITCHES: nfet_01v8_lvt 6/0.15 and pfet_01v8_lvt 16/0.35.
+Low-Vt, and each PMOS has its n-well on its tap, so both keep overdrive
+at ss, -20 C, 1.71 V and their sum stays flat over the swing (HD3 into
+the 0.5 pF load). Larger would add port capacitance against the pole.} 440 -1880 0 0 0.25 0.25 {}
 N 0 -230 100 -230 {}
 N 100 -230 220 -230 {}
 N 220 -230 320 -230 {}
 C {lab_pin.sym} 100 -230 0 0 {name=lTP0 sig_type=std_logic lab=TP0}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MSP0 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MSP0 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 1 {name=lMSP0_g sig_type=std_logic lab=GN[0]}
 C {lab_pin.sym} 220 -200 0 0 {name=lMSP0_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MTP0 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MTP0 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 1 {name=lMTP0_g sig_type=std_logic lab=GP[0]}
-C {lab_pin.sym} 320 -200 0 0 {name=lMTP0_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -200 0 0 {name=lMTP0_b sig_type=std_logic lab=TP0}
 N 220 -170 320 -170 {}
 N 320 -170 400 -170 {}
 N 0 -390 100 -390 {}
 N 100 -390 220 -390 {}
 N 220 -390 320 -390 {}
 C {lab_pin.sym} 100 -390 0 0 {name=lTP1 sig_type=std_logic lab=TP1}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=MSP1 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -360 0 0 {name=MSP1 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -360 0 1 {name=lMSP1_g sig_type=std_logic lab=GN[1]}
 C {lab_pin.sym} 220 -360 0 0 {name=lMSP1_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -360 0 0 {name=MTP1 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -360 0 0 {name=MTP1 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -360 0 1 {name=lMTP1_g sig_type=std_logic lab=GP[1]}
-C {lab_pin.sym} 320 -360 0 0 {name=lMTP1_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -360 0 0 {name=lMTP1_b sig_type=std_logic lab=TP1}
 N 220 -330 320 -330 {}
 N 320 -330 400 -330 {}
 N 0 -630 100 -630 {}
 N 100 -630 220 -630 {}
 N 220 -630 320 -630 {}
 C {lab_pin.sym} 100 -630 0 0 {name=lTP2 sig_type=std_logic lab=TP2}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MSP2 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -600 0 0 {name=MSP2 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -600 0 1 {name=lMSP2_g sig_type=std_logic lab=GN[2]}
 C {lab_pin.sym} 220 -600 0 0 {name=lMSP2_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MTP2 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MTP2 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -600 0 1 {name=lMTP2_g sig_type=std_logic lab=GP[2]}
-C {lab_pin.sym} 320 -600 0 0 {name=lMTP2_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -600 0 0 {name=lMTP2_b sig_type=std_logic lab=TP2}
 N 220 -570 320 -570 {}
 N 320 -570 400 -570 {}
 N 0 -950 100 -950 {}
 N 100 -950 220 -950 {}
 N 220 -950 320 -950 {}
 C {lab_pin.sym} 100 -950 0 0 {name=lTP3 sig_type=std_logic lab=TP3}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -920 0 0 {name=MSP3 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -920 0 0 {name=MSP3 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -920 0 1 {name=lMSP3_g sig_type=std_logic lab=GN[3]}
 C {lab_pin.sym} 220 -920 0 0 {name=lMSP3_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -920 0 0 {name=MTP3 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -920 0 0 {name=MTP3 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -920 0 1 {name=lMTP3_g sig_type=std_logic lab=GP[3]}
-C {lab_pin.sym} 320 -920 0 0 {name=lMTP3_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -920 0 0 {name=lMTP3_b sig_type=std_logic lab=TP3}
 N 220 -890 320 -890 {}
 N 320 -890 400 -890 {}
 N 0 -1270 100 -1270 {}
 N 100 -1270 220 -1270 {}
 N 220 -1270 320 -1270 {}
 C {lab_pin.sym} 100 -1270 0 0 {name=lTP4 sig_type=std_logic lab=TP4}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1240 0 0 {name=MSP4 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1240 0 0 {name=MSP4 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -1240 0 1 {name=lMSP4_g sig_type=std_logic lab=GN[4]}
 C {lab_pin.sym} 220 -1240 0 0 {name=lMSP4_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1240 0 0 {name=MTP4 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1240 0 0 {name=MTP4 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -1240 0 1 {name=lMTP4_g sig_type=std_logic lab=GP[4]}
-C {lab_pin.sym} 320 -1240 0 0 {name=lMTP4_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -1240 0 0 {name=lMTP4_b sig_type=std_logic lab=TP4}
 N 220 -1210 320 -1210 {}
 N 320 -1210 400 -1210 {}
 N 0 -1510 220 -1510 {}
 N 220 -1510 320 -1510 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1480 0 0 {name=MSP5 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1480 0 0 {name=MSP5 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -1480 0 1 {name=lMSP5_g sig_type=std_logic lab=GN[5]}
 C {lab_pin.sym} 220 -1480 0 0 {name=lMSP5_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1480 0 0 {name=MTP5 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1480 0 0 {name=MTP5 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -1480 0 1 {name=lMTP5_g sig_type=std_logic lab=GP[5]}
-C {lab_pin.sym} 320 -1480 0 0 {name=lMTP5_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -1480 0 0 {name=lMTP5_b sig_type=std_logic lab=INP}
 N 220 -1450 320 -1450 {}
 N 320 -1450 400 -1450 {}
 N 400 -1450 400 -1210 {}
@@ -180,13 +181,13 @@ C {lab_pin.sym} 480 -1430 0 0 {name=lCWOUTP_p sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 480 -1370 0 0 {name=lCWOUTP sig_type=std_logic lab=AVSS}
 T {wire to the ADC driver, estimated} 500 -1400 0 0 0.2 0.2 {}
 N 0 -1510 -280 -1510 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -1480 0 0 {name=MKP L=0.5 W=16 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -1480 0 0 {name=MKP L=0.5 W=32 nf=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -1480 0 1 {name=lMKP_g sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} -280 -1480 0 0 {name=lMKP_b sig_type=std_logic lab=AVSS}
 N -280 -1450 -280 -1440 {}
 N -280 -1440 -280 -1430 {}
 C {lab_pin.sym} -280 -1440 0 1 {name=lXLP sig_type=std_logic lab=XLP}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -1400 0 0 {name=MLP[7:0] L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -1400 0 0 {name=MLP[7:0] L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -1400 0 1 {name=lMLP_g sig_type=std_logic lab=DP}
 C {lab_pin.sym} -280 -1400 0 0 {name=lMLP_b sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -280 -1370 0 0 {name=lMLP_s sig_type=std_logic lab=AVSS}
@@ -258,70 +259,70 @@ N 0 230 100 230 {}
 N 100 230 220 230 {}
 N 220 230 320 230 {}
 C {lab_pin.sym} 100 230 0 0 {name=lTN0 sig_type=std_logic lab=TN0}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MSN0 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MSN0 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 260 0 1 {name=lMSN0_g sig_type=std_logic lab=GN[0]}
 C {lab_pin.sym} 220 260 0 0 {name=lMSN0_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=MTN0 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=MTN0 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 260 0 1 {name=lMTN0_g sig_type=std_logic lab=GP[0]}
-C {lab_pin.sym} 320 260 0 0 {name=lMTN0_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 260 0 0 {name=lMTN0_b sig_type=std_logic lab=TN0}
 N 220 290 320 290 {}
 N 320 290 400 290 {}
 N 0 390 100 390 {}
 N 100 390 220 390 {}
 N 220 390 320 390 {}
 C {lab_pin.sym} 100 390 0 0 {name=lTN1 sig_type=std_logic lab=TN1}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MSN1 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 420 0 0 {name=MSN1 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 420 0 1 {name=lMSN1_g sig_type=std_logic lab=GN[1]}
 C {lab_pin.sym} 220 420 0 0 {name=lMSN1_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 420 0 0 {name=MTN1 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 420 0 0 {name=MTN1 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 420 0 1 {name=lMTN1_g sig_type=std_logic lab=GP[1]}
-C {lab_pin.sym} 320 420 0 0 {name=lMTN1_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 420 0 0 {name=lMTN1_b sig_type=std_logic lab=TN1}
 N 220 450 320 450 {}
 N 320 450 400 450 {}
 N 0 630 100 630 {}
 N 100 630 220 630 {}
 N 220 630 320 630 {}
 C {lab_pin.sym} 100 630 0 0 {name=lTN2 sig_type=std_logic lab=TN2}
-C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MSN2 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 660 0 0 {name=MSN2 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 660 0 1 {name=lMSN2_g sig_type=std_logic lab=GN[2]}
 C {lab_pin.sym} 220 660 0 0 {name=lMSN2_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 660 0 0 {name=MTN2 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 660 0 0 {name=MTN2 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 660 0 1 {name=lMTN2_g sig_type=std_logic lab=GP[2]}
-C {lab_pin.sym} 320 660 0 0 {name=lMTN2_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 660 0 0 {name=lMTN2_b sig_type=std_logic lab=TN2}
 N 220 690 320 690 {}
 N 320 690 400 690 {}
 N 0 950 100 950 {}
 N 100 950 220 950 {}
 N 220 950 320 950 {}
 C {lab_pin.sym} 100 950 0 0 {name=lTN3 sig_type=std_logic lab=TN3}
-C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=MSN3 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 980 0 0 {name=MSN3 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 980 0 1 {name=lMSN3_g sig_type=std_logic lab=GN[3]}
 C {lab_pin.sym} 220 980 0 0 {name=lMSN3_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 980 0 0 {name=MTN3 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 980 0 0 {name=MTN3 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 980 0 1 {name=lMTN3_g sig_type=std_logic lab=GP[3]}
-C {lab_pin.sym} 320 980 0 0 {name=lMTN3_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 980 0 0 {name=lMTN3_b sig_type=std_logic lab=TN3}
 N 220 1010 320 1010 {}
 N 320 1010 400 1010 {}
 N 0 1270 100 1270 {}
 N 100 1270 220 1270 {}
 N 220 1270 320 1270 {}
 C {lab_pin.sym} 100 1270 0 0 {name=lTN4 sig_type=std_logic lab=TN4}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=MSN4 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MSN4 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 1300 0 1 {name=lMSN4_g sig_type=std_logic lab=GN[4]}
 C {lab_pin.sym} 220 1300 0 0 {name=lMSN4_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1300 0 0 {name=MTN4 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1300 0 0 {name=MTN4 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1300 0 1 {name=lMTN4_g sig_type=std_logic lab=GP[4]}
-C {lab_pin.sym} 320 1300 0 0 {name=lMTN4_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 1300 0 0 {name=lMTN4_b sig_type=std_logic lab=TN4}
 N 220 1330 320 1330 {}
 N 320 1330 400 1330 {}
 N 0 1510 220 1510 {}
 N 220 1510 320 1510 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MSN5 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1540 0 0 {name=MSN5 L=0.15 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 1540 0 1 {name=lMSN5_g sig_type=std_logic lab=GN[5]}
 C {lab_pin.sym} 220 1540 0 0 {name=lMSN5_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1540 0 0 {name=MTN5 L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1540 0 0 {name=MTN5 L=0.35 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1540 0 1 {name=lMTN5_g sig_type=std_logic lab=GP[5]}
-C {lab_pin.sym} 320 1540 0 0 {name=lMTN5_b sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 1540 0 0 {name=lMTN5_b sig_type=std_logic lab=INN}
 N 220 1570 320 1570 {}
 N 320 1570 400 1570 {}
 N 400 290 400 450 {}
@@ -335,13 +336,13 @@ C {capa.sym} 480 1400 0 0 {name=CWOUTN m=1 value=15f}
 C {lab_pin.sym} 480 1370 0 0 {name=lCWOUTN_p sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 480 1430 0 0 {name=lCWOUTN_m sig_type=std_logic lab=AVSS}
 N 0 1510 -280 1510 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1540 0 0 {name=MKN L=0.5 W=16 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1540 0 0 {name=MKN L=0.5 W=32 nf=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 1540 0 1 {name=lMKN_g sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} -280 1540 0 0 {name=lMKN_b sig_type=std_logic lab=AVSS}
 N -280 1570 -280 1580 {}
 N -280 1580 -280 1590 {}
 C {lab_pin.sym} -280 1580 0 1 {name=lXLN sig_type=std_logic lab=XLN}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1620 0 0 {name=MLN[7:0] L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1620 0 0 {name=MLN[7:0] L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 1620 0 1 {name=lMLN_g sig_type=std_logic lab=DN}
 C {lab_pin.sym} -280 1620 0 0 {name=lMLN_b sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -280 1650 0 0 {name=lMLN_s sig_type=std_logic lab=AVSS}
@@ -387,7 +388,7 @@ C {lab_pin.sym} 2220 -1730 0 0 {name=lMPC_s sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2180 -1700 0 1 {name=lMPC_g sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2220 -1670 0 0 {name=lMPC_d sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 2220 -1700 0 0 {name=lMPC_b sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -1700 0 0 {name=MCB L=2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -1700 0 0 {name=MCB L=2 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -1730 0 0 {name=lMCB_d sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 2380 -1700 0 1 {name=lMCB_g sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 2420 -1670 0 0 {name=lMCB_s sig_type=std_logic lab=AVSS}
@@ -399,14 +400,14 @@ C {lab_pin.sym} 2620 -1730 0 0 {name=lMPR_s sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2580 -1700 0 1 {name=lMPR_g sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2620 -1670 0 0 {name=lMPR_d sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2620 -1700 0 0 {name=lMPR_b sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -1700 0 0 {name=MRT L=2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1700 0 0 {name=MRT L=1 W=15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -1730 0 0 {name=lMRT_d sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2780 -1700 0 1 {name=lMRT_g sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2820 -1670 0 0 {name=lMRT_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2820 -1700 0 0 {name=lMRT_b sig_type=std_logic lab=AVSS}
-T {trim reference: a copy of MM1 at its FAST
-current, so the trim held on CI stays put
-when FAST falls} 2540 -1650 0 0 0.18 0.18 {}
+T {trim reference: MM1 and MM3 at their current
+density, so both pairs balance at VINT = VREFT
+and the trim held on CI stays put when FAST falls} 2540 -1650 0 0 0.18 0.18 {}
 T {VOCM DIVIDER} 940 -1400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1300 0 0 {name=MVT L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -1330 0 0 {name=lMVT_s sig_type=std_logic lab=AVDD}
@@ -492,39 +493,39 @@ C {lab_pin.sym} 2400 -870 0 0 {name=lCCM_1 sig_type=std_logic lab=AVSS}
 T {CMFB compensation at the string centre,
 which the differential signal leaves alone} 2340 -850 0 0 0.18 0.18 {}
 T {LOAD REFERENCES} 940 -600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MKDP L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MKDP L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 0 {name=lMKDP_d sig_type=std_logic lab=DP}
 C {lab_pin.sym} 980 -500 0 1 {name=lMKDP_g sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1020 -470 0 0 {name=lMKDP_s sig_type=std_logic lab=XDP}
 C {lab_pin.sym} 1020 -500 0 0 {name=lMKDP_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MDP L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MDP L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 0 {name=lMDP_d sig_type=std_logic lab=XDP}
 C {lab_pin.sym} 1180 -500 0 1 {name=lMDP_g sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1220 -470 0 0 {name=lMDP_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1220 -500 0 0 {name=lMDP_b sig_type=std_logic lab=AVSS}
 T {one load unit under its own cascode,
 so the 1:8 copy sees the loads' Vds} 940 -450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MKDN L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MKDN L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 0 {name=lMKDN_d sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1380 -500 0 1 {name=lMKDN_g sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1420 -470 0 0 {name=lMKDN_s sig_type=std_logic lab=XDN}
 C {lab_pin.sym} 1420 -500 0 0 {name=lMKDN_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -500 0 0 {name=MDN L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -500 0 0 {name=MDN L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 0 {name=lMDN_d sig_type=std_logic lab=XDN}
 C {lab_pin.sym} 1580 -500 0 1 {name=lMDN_g sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1620 -470 0 0 {name=lMDN_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1620 -500 0 0 {name=lMDN_b sig_type=std_logic lab=AVSS}
 T {OFFSET SERVO} 940 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=MSF L=2 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=MSF L=2 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=lMSF_s sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 980 -100 0 1 {name=lMSF_g sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1020 -70 0 0 {name=lMSF_d sig_type=std_logic lab=FT}
 C {lab_pin.sym} 1020 -100 0 0 {name=lMSF_b sig_type=std_logic lab=AVDD}
-T {FAST tail 10 uA} 940 -50 0 0 0.18 0.18 {}
+T {FAST tail 16 uA} 940 -50 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MSFS L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=lMSFS_s sig_type=std_logic lab=FT}
 C {lab_pin.sym} 1180 -100 0 1 {name=lMSFS_g sig_type=std_logic lab=FASTB}
-C {lab_pin.sym} 1220 -70 0 0 {name=lMSFS_d sig_type=std_logic lab=TAILS}
+C {lab_pin.sym} 1220 -70 0 0 {name=lMSFS_d sig_type=std_logic lab=TAILF}
 C {lab_pin.sym} 1220 -100 0 0 {name=lMSFS_b sig_type=std_logic lab=AVDD}
 T {high-Vt switch: its leakage
 stays far below the slow tail} 1140 -50 0 0 0.18 0.18 {}
@@ -561,24 +562,24 @@ C {lab_pin.sym} 2420 -130 0 0 {name=lMFIN_d sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 2380 -100 0 1 {name=lMFIN_g sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 2420 -70 0 0 {name=lMFIN_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2420 -100 0 0 {name=lMFIN_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MI1P L=1 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MI1P L=0.5 W=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=lMI1P_s sig_type=std_logic lab=TAILS}
 C {lab_pin.sym} 980 300 0 1 {name=lMI1P_g sig_type=std_logic lab=TP0}
 C {lab_pin.sym} 1020 330 0 0 {name=lMI1P_d sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 1020 300 0 0 {name=lMI1P_b sig_type=std_logic lab=TAILS}
-T {senses the string at tap 0, whose DC
-difference is a fixed part of the ends'} 940 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MI1N L=1 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {slow pair: senses the string at tap 0,
+whose DC difference is a fixed part of the ends'} 940 350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MI1N L=0.5 W=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=lMI1N_s sig_type=std_logic lab=TAILS}
 C {lab_pin.sym} 1180 300 0 1 {name=lMI1N_g sig_type=std_logic lab=TN0}
 C {lab_pin.sym} 1220 330 0 0 {name=lMI1N_d sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1220 300 0 0 {name=lMI1N_b sig_type=std_logic lab=TAILS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MM1 L=2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MM1 L=10 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=lMM1_d sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1380 300 0 1 {name=lMM1_g sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1420 330 0 0 {name=lMM1_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1420 300 0 0 {name=lMM1_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MM2 L=2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MM2 L=10 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=lMM2_d sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 1580 300 0 1 {name=lMM2_g sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1620 330 0 0 {name=lMM2_s sig_type=std_logic lab=AVSS}
@@ -595,17 +596,40 @@ C {lab_pin.sym} 2020 330 0 0 {name=lMIPD_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2020 300 0 0 {name=lMIPD_b sig_type=std_logic lab=AVSS}
 T {neutral in PD: VINT and VREFT
 both at AVSS} 1940 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 300 0 0 {name=MT2P L=1 W=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 300 0 0 {name=MT2P L=1 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=lMT2P_s sig_type=std_logic lab=TT}
 C {lab_pin.sym} 2180 300 0 1 {name=lMT2P_g sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 2220 330 0 0 {name=lMT2P_d sig_type=std_logic lab=DP}
 C {lab_pin.sym} 2220 300 0 0 {name=lMT2P_b sig_type=std_logic lab=TT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MT2N L=1 W=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MT2N L=1 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=lMT2N_s sig_type=std_logic lab=TT}
 C {lab_pin.sym} 2380 300 0 1 {name=lMT2N_g sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2420 330 0 0 {name=lMT2N_d sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2420 300 0 0 {name=lMT2N_b sig_type=std_logic lab=TT}
 T {trim pair into the load references} 2140 350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 300 0 0 {name=MI2P L=0.5 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 270 0 0 {name=lMI2P_s sig_type=std_logic lab=TAILF}
+C {lab_pin.sym} 2580 300 0 1 {name=lMI2P_g sig_type=std_logic lab=TP0}
+C {lab_pin.sym} 2620 330 0 0 {name=lMI2P_d sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 2620 300 0 0 {name=lMI2P_b sig_type=std_logic lab=TAILF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=MI2N L=0.5 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 0 {name=lMI2N_s sig_type=std_logic lab=TAILF}
+C {lab_pin.sym} 2780 300 0 1 {name=lMI2N_g sig_type=std_logic lab=TN0}
+C {lab_pin.sym} 2820 330 0 0 {name=lMI2N_d sig_type=std_logic lab=MIRF}
+C {lab_pin.sym} 2820 300 0 0 {name=lMI2N_b sig_type=std_logic lab=TAILF}
+T {FAST pair beside the slow one, on the same
+integrator; off, it loads VINT with leakage only} 2540 350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MM3 L=1 W=24 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 0 {name=lMM3_d sig_type=std_logic lab=MIRF}
+C {lab_pin.sym} 2980 300 0 1 {name=lMM3_g sig_type=std_logic lab=MIRF}
+C {lab_pin.sym} 3020 330 0 0 {name=lMM3_s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 3020 300 0 0 {name=lMM3_b sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MM4 L=1 W=24 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 0 {name=lMM4_d sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 3180 300 0 1 {name=lMM4_g sig_type=std_logic lab=MIRF}
+C {lab_pin.sym} 3220 330 0 0 {name=lMM4_s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 3220 300 0 0 {name=lMM4_b sig_type=std_logic lab=AVSS}
+T {W/L 285 times MM1's, the ratio of the tails} 2940 350 0 0 0.18 0.18 {}
 T {TAP CONTROL} 940 600 0 0 0.4 0.4 {}
 T {RUN = EN and not CLAMP; a tap conducts when TAPn and RUN} 940 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MRA L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
