@@ -400,7 +400,7 @@ C {lab_pin.sym} 2620 -1730 0 0 {name=lMPR_s sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2580 -1700 0 1 {name=lMPR_g sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2620 -1670 0 0 {name=lMPR_d sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2620 -1700 0 0 {name=lMPR_b sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -1700 0 0 {name=MRT L=1 W=15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1700 0 0 {name=MRT L=1 W=30 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -1730 0 0 {name=lMRT_d sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2780 -1700 0 1 {name=lMRT_g sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2820 -1670 0 0 {name=lMRT_s sig_type=std_logic lab=AVSS}
@@ -448,13 +448,13 @@ C {lab_pin.sym} 2100 -1330 0 0 {name=lCVOCM_0 sig_type=std_logic lab=VOCM}
 C {lab_pin.sym} 2100 -1270 0 0 {name=lCVOCM_1 sig_type=std_logic lab=AVSS}
 T {2 pF holds VOCM when the clamp closes} 2040 -1250 0 0 0.18 0.18 {}
 T {CMFB} 940 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -900 0 0 {name=MC1 L=1 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -900 0 0 {name=MC1 L=1 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -930 0 0 {name=lMC1_d sig_type=std_logic lab=PCM}
 C {lab_pin.sym} 980 -900 0 1 {name=lMC1_g sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1020 -870 0 0 {name=lMC1_s sig_type=std_logic lab=TAILC}
 C {lab_pin.sym} 1020 -900 0 0 {name=lMC1_b sig_type=std_logic lab=AVSS}
 T {string centre against VOCM} 940 -850 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -900 0 0 {name=MC2 L=1 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -900 0 0 {name=MC2 L=1 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 0 {name=lMC2_d sig_type=std_logic lab=PCR}
 C {lab_pin.sym} 1180 -900 0 1 {name=lMC2_g sig_type=std_logic lab=VOCM}
 C {lab_pin.sym} 1220 -870 0 0 {name=lMC2_s sig_type=std_logic lab=TAILC}
@@ -574,20 +574,20 @@ C {lab_pin.sym} 1220 270 0 0 {name=lMI1N_s sig_type=std_logic lab=TAILS}
 C {lab_pin.sym} 1180 300 0 1 {name=lMI1N_g sig_type=std_logic lab=TN0}
 C {lab_pin.sym} 1220 330 0 0 {name=lMI1N_d sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1220 300 0 0 {name=lMI1N_b sig_type=std_logic lab=TAILS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MM1 L=10 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MM1 L=5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=lMM1_d sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1380 300 0 1 {name=lMM1_g sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1420 330 0 0 {name=lMM1_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1420 300 0 0 {name=lMM1_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MM2 L=10 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MM2 L=5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=lMM2_d sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 1580 300 0 1 {name=lMM2_g sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1620 330 0 0 {name=lMM2_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1620 300 0 0 {name=lMM2_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CI model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CI model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 0 {name=lCI_0 sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 1800 330 0 0 {name=lCI_1 sig_type=std_logic lab=AVSS}
-T {integrator, 2.5 pF: sets both corners
+T {integrator, 2 pF: sets both corners
 with the two tails} 1740 350 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MIPD L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=lMIPD_d sig_type=std_logic lab=VINT}
@@ -596,35 +596,35 @@ C {lab_pin.sym} 2020 330 0 0 {name=lMIPD_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2020 300 0 0 {name=lMIPD_b sig_type=std_logic lab=AVSS}
 T {neutral in PD: VINT and VREFT
 both at AVSS} 1940 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 300 0 0 {name=MT2P L=1 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 300 0 0 {name=MT2P L=1 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=lMT2P_s sig_type=std_logic lab=TT}
 C {lab_pin.sym} 2180 300 0 1 {name=lMT2P_g sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 2220 330 0 0 {name=lMT2P_d sig_type=std_logic lab=DP}
 C {lab_pin.sym} 2220 300 0 0 {name=lMT2P_b sig_type=std_logic lab=TT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MT2N L=1 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MT2N L=1 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=lMT2N_s sig_type=std_logic lab=TT}
 C {lab_pin.sym} 2380 300 0 1 {name=lMT2N_g sig_type=std_logic lab=VREFT}
 C {lab_pin.sym} 2420 330 0 0 {name=lMT2N_d sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2420 300 0 0 {name=lMT2N_b sig_type=std_logic lab=TT}
 T {trim pair into the load references} 2140 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 300 0 0 {name=MI2P L=0.5 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 300 0 0 {name=MI2P L=1 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 270 0 0 {name=lMI2P_s sig_type=std_logic lab=TAILF}
 C {lab_pin.sym} 2580 300 0 1 {name=lMI2P_g sig_type=std_logic lab=TP0}
 C {lab_pin.sym} 2620 330 0 0 {name=lMI2P_d sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 2620 300 0 0 {name=lMI2P_b sig_type=std_logic lab=TAILF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=MI2N L=0.5 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=MI2N L=1 W=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=lMI2N_s sig_type=std_logic lab=TAILF}
 C {lab_pin.sym} 2780 300 0 1 {name=lMI2N_g sig_type=std_logic lab=TN0}
 C {lab_pin.sym} 2820 330 0 0 {name=lMI2N_d sig_type=std_logic lab=MIRF}
 C {lab_pin.sym} 2820 300 0 0 {name=lMI2N_b sig_type=std_logic lab=TAILF}
 T {FAST pair beside the slow one, on the same
 integrator; off, it loads VINT with leakage only} 2540 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MM3 L=1 W=24 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MM3 L=1 W=48 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 0 {name=lMM3_d sig_type=std_logic lab=MIRF}
 C {lab_pin.sym} 2980 300 0 1 {name=lMM3_g sig_type=std_logic lab=MIRF}
 C {lab_pin.sym} 3020 330 0 0 {name=lMM3_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3020 300 0 0 {name=lMM3_b sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MM4 L=1 W=24 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MM4 L=1 W=48 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 0 {name=lMM4_d sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 3180 300 0 1 {name=lMM4_g sig_type=std_logic lab=MIRF}
 C {lab_pin.sym} 3220 330 0 0 {name=lMM4_s sig_type=std_logic lab=AVSS}
