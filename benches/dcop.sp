@@ -62,9 +62,9 @@ foreach code 0 40
   end
 
   * OUTPUT LOADS
-  * Each load is eight units mirrored from the CMFB amplifier's diode of the same side.
-  let iload_p = 8e6*abs(@m.xdut.xout.xmd2p.msky130_fd_pr__pfet_01v8_lvt[id])
-  let iload_n = 8e6*abs(@m.xdut.xout.xmd2n.msky130_fd_pr__pfet_01v8_lvt[id])
+  * Each load is eight units mirrored from the cascoded reference MDP or MDN of its side.
+  let iload_p = 8e6*abs(@m.xdut.xout.xmdp.msky130_fd_pr__nfet_01v8[id])
+  let iload_n = 8e6*abs(@m.xdut.xout.xmdn.msky130_fd_pr__nfet_01v8[id])
   echo "iload_ua_p_code$code = $&iload_p"
   echo "iload_ua_n_code$code = $&iload_n"
   destroy all

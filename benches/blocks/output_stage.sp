@@ -41,18 +41,18 @@ xrc ibias rb vddc vddc sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 
 * GAIN CELL 3 STAND-IN
 * Per side an ideal source of units x 105 uA, carrying the signal, behind a pfet_01v8_lvt
 * cascode of the cell's size, and an ideal sink of (units - 1) x 105 uA + 10 uA, the cell's
-* bank with its trim at the centre, behind an nfet_01v8 cascode. What is left, 95 uA, is the
-* output stage's to sink.
+* bank with its trim at the centre, behind an nfet_01v8 cascode of the bank's width. What is
+* left, 95 uA, is the output stage's to sink.
 .subckt cell3_side out vddc ps isink=10u units=1 wbank=1
 xpc out pcas ps vddc sky130_fd_pr__pfet_01v8_lvt L=0.5 W={40*units} nf={4*units} ad={11.6*units} as={11.6*units} pd={81.2*units} ps={81.2*units} nrd=0.007 nrs=0.007 sa=0 sb=0 sd=0
 vpcas vddc pcas 0.85
 xnc out ncas ns 0 sky130_fd_pr__nfet_01v8 L=0.5 W={wbank} nf=1 ad={0.29*wbank} as={0.29*wbank} pd={2*wbank+0.58} ps={2*wbank+0.58} nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-vncas ncas 0 0.9
+vncas ncas 0 {0.8 + 0.1*units}
 ins ns 0 {isink}
 .ends
 
-xcp inp vddc psp cell3_side units={units} isink={((units - 1)*105u + 10u)*en} wbank={40*(units - 1) + 4}
-xcn inn vddc psn cell3_side units={units} isink={((units - 1)*105u + 10u)*en} wbank={40*(units - 1) + 4}
+xcp inp vddc psp cell3_side units={units} isink={((units - 1)*105u + 10u)*en} wbank={10*(units - 1) + 2}
+xcn inn vddc psn cell3_side units={units} isink={((units - 1)*105u + 10u)*en} wbank={10*(units - 1) + 2}
 isp vddc psp dc {units*105u*en} ac {acd} sin({units*105u*en} {iamp} 5meg)
 isn vddc psn dc {units*105u*en} ac {acd} 180 sin({units*105u*en} {-iamp} 5meg)
 
@@ -179,13 +179,15 @@ print vocm_err_mv static_room_mv pm_cmfb_deg
 
 * TAP RATIOS AND POLE, CODE 40
 * R_in is 32 units, so each tap's transimpedance over R_in is its gain in dB. The law is
-* f dB less the 0.06 dB that centres the 6.02 dB coarse step.
+* f dB less the 0.06 dB that centres the 6.02 dB coarse step. The error at 10 MHz holds the
+* tap-to-load pole, the one at 1 MHz only the string's ratios.
 op
 let runit = 0.1/abs(i(vunit))
 set rin = "$&runit"
 let rin_kohm = 32*runit/1000
 print rin_kohm
 set tapworst = 0
+set ratioworst = 0
 foreach tap 0 1 2 3 4 5
   alterparam t0 = 0
   alterparam t1 = 0
@@ -203,6 +205,12 @@ foreach tap 0 1 2 3 4 5
   meas ac fp when zd=zlim fall=1
   let tapdb = 20*log10(z10/(32*$rin))
   let taperr = tapdb - ($tap - 0.06)
+  let ratioerr = 20*log10(z1/(32*$rin)) - ($tap - 0.06)
+  echo "tap{$tap}_err_1m_db = $&ratioerr"
+  let before = $ratioworst
+  if abs(ratioerr) > abs(before)
+    set ratioworst = "$&ratioerr"
+  end
   let pole = fp/1e6
   echo "tap{$tap}_db = $&tapdb"
   echo "tap{$tap}_err_db = $&taperr"
@@ -223,10 +231,11 @@ foreach tap 0 1 2 3 4 5
   setplot const
 end
 let tap_err_db = $tapworst
+let tap_err_1m_db = $ratioworst
 let pole_mhz = $pole5
 let pole_tau_ns = $tau5
 let rstring_kohm = $rstring/1000
-print tap_err_db pole_mhz pole_tau_ns rstring_kohm
+print tap_err_db tap_err_1m_db pole_mhz pole_tau_ns rstring_kohm
 
 * SERVO CORNERS, TAP 4
 * The slow corner is read against the flat band at 2 MHz. The fast one is read against the
