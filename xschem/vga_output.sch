@@ -516,6 +516,7 @@ C {lab_pin.sym} 1580 -500 0 1 {name=lMDN_g sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1620 -470 0 0 {name=lMDN_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1620 -500 0 0 {name=lMDN_b sig_type=std_logic lab=AVSS}
 T {OFFSET SERVO} 940 -200 0 0 0.4 0.4 {}
+T {Loop gain is R_string x trim gain x pair gm / CI, whatever the code: near 25 kHz with the slow tail, 5 to 6 MHz with FAST.} 1340 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=MSF L=2 W=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=lMSF_s sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 980 -100 0 1 {name=lMSF_g sig_type=std_logic lab=VBP}
@@ -629,7 +630,7 @@ C {lab_pin.sym} 3220 270 0 0 {name=lMM4_d sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 3180 300 0 1 {name=lMM4_g sig_type=std_logic lab=MIRF}
 C {lab_pin.sym} 3220 330 0 0 {name=lMM4_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3220 300 0 0 {name=lMM4_b sig_type=std_logic lab=AVSS}
-T {W/L 285 times MM1's, the ratio of the tails} 2940 350 0 0 0.18 0.18 {}
+T {W/L 570 times MM1's, the ratio of the tails} 2940 350 0 0 0.18 0.18 {}
 T {TAP CONTROL} 940 600 0 0 0.4 0.4 {}
 T {RUN = EN and not CLAMP; a tap conducts when TAPn and RUN} 940 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MRA L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
