@@ -5,7 +5,7 @@ vga_output block bench: string, taps, loads, CMFB, offset servo, clamp and power
 .param vdd=1.8
 .param t0=1 t1=0 t2=0 t3=0 t4=0 t5=0
 .param fast=0 clamp=0 en=1
-.param units=1 iamp=0 ierr=0 acd=1 aprobe=0
+.param units=1 iamp=0 ierr=0 acd=1 aprobe=0 tfall=1
 
 * SUPPLIES AND CONTROLS
 vdda avdd 0 {vdd}
@@ -14,7 +14,7 @@ vss avss 0 0
 ven ens 0 {vdd*en}
 venb enbs 0 {vdd*(1-en)}
 vclamp clamps 0 {vdd*clamp}
-vfast fasts 0 {vdd*fast}
+vfast fasts 0 pwl(0 {vdd*fast} {tfall} {vdd*fast} {tfall + 1n} 0)
 vt0 tap0s 0 {vdd*t0}
 vt1 tap1s 0 {vdd*t1}
 vt2 tap2s 0 {vdd*t2}
@@ -262,20 +262,26 @@ print servo_fast_khz
 
 * SERVO SETTLING WITH FAST HIGH, CODE 40
 * A 20 uA differential DC error steps in at 100 ns; the figure is the time from the step
-* until the output offset stays below 5 mV.
+* until the output offset stays below 5 mV. FAST then falls at 600 ns, and the offset must
+* hold while the slow tail takes over.
 alterparam ierr = 20u
+alterparam tfall = 600n
 reset
 save v(voutp) v(voutn)
-tran 0.2n 600n 0 0.2n
+tran 0.2n 1.1u 0 0.2n
 let outd = abs(v(voutp) - v(voutn))
-meas tran offset_peak max outd from=100n to=600n
-meas tran offset_end find outd at=600n
-meas tran t_last when outd=5m cross=last
+let outfast = outd*(time lt 590n)
+meas tran offset_peak max outd from=100n to=590n
+meas tran offset_end find outd at=590n
+meas tran offset_slow find outd at=1.1u
+meas tran t_last when outfast=5m cross=last
 let servo_settle_ns = (t_last - 100n)*1e9
 let servo_peak_mv = offset_peak*1000
 let servo_end_mv = offset_end*1000
-print servo_settle_ns servo_peak_mv servo_end_mv
+let servo_fall_mv = abs(offset_slow - offset_end)*1000
+print servo_settle_ns servo_peak_mv servo_end_mv servo_fall_mv
 alterparam ierr = 0
+alterparam tfall = 1
 alterparam fast = 0
 setplot const
 
