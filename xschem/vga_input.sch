@@ -132,8 +132,8 @@ T {FAST null: both OTA inputs at one level} 680 530 0 0 0.2 0.2 {}
 T {OTA P} 1060 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -250 0 0 {name=M6P L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -250 0 1 {name=M7P L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=M3P L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -100 0 1 {name=M4P L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=M3P L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -100 0 1 {name=M4P L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 20 0 0 {name=MTP L=1 W=140 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1120 -220 1120 -180 {lab=DP}
 N 1120 -180 1120 -130 {lab=DP}
@@ -166,8 +166,9 @@ C {lab_pin.sym} 1320 -100 0 1 {name=l56 lab=AVSS}
 C {lab_pin.sym} 1200 20 0 0 {name=l57 lab=IBIAS}
 C {lab_pin.sym} 1240 50 0 0 {name=l58 lab=AVSS}
 C {lab_pin.sym} 1240 20 0 1 {name=l59 lab=AVSS}
-T {pair near 1.7 mS each, weak inversion at 84 uA, for the
-OTA noise; forced node on the diode side} 1000 80 0 0 0.2 0.2 {}
+T {pair near 2 mS each, weak inversion at 84 uA, for the
+OTA noise; wide for a low Vgs, so the tail keeps 50 mV
+at ss with VA at 0.725 V; forced node on the diode side} 1000 80 0 0 0.2 0.2 {}
 T {tail 3.5 x IBIAS} 1260 30 0 0 0.2 0.2 {}
 T {loads at a quarter of the pair's gm; L=1 keeps the
 mirror pole near 250 MHz} 1000 -390 0 0 0.2 0.2 {}
@@ -177,10 +178,11 @@ C {lab_pin.sym} 1180 -550 0 0 {name=l61 lab=ENB}
 C {lab_pin.sym} 1220 -520 0 0 {name=l62 lab=AVSS}
 C {lab_pin.sym} 1220 -550 0 1 {name=l63 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -550 0 0 {name=CGP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1360 -580 0 0 {name=l64 lab=G1P}
+C {lab_pin.sym} 1360 -580 0 0 {name=l64 lab=CCP}
 C {lab_pin.sym} 1360 -520 0 0 {name=l65 lab=AVSS}
-T {about 1.4 pF: sets the loop margin (46 degrees at ss)
-with the flatness zero in place; larger costs HD3,
+T {1.4 pF behind 1 kOhm: the resistor puts a zero near
+110 MHz, which buys 7 degrees of margin with the
+flatness zero in place; more capacitance costs HD3,
 since the loop gain at 15 MHz falls with it} 1390 -590 0 0 0.2 0.2 {}
 C {capa.sym} 1540 -550 0 0 {name=CwP2 m=1 value=10f}
 C {lab_pin.sym} 1540 -580 0 0 {name=l66 lab=G1P}
@@ -189,8 +191,8 @@ T {wire load estimate} 1560 -560 0 0 0.2 0.2 {}
 
 T {FORCING BRANCH P} 1480 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=M5P L=4 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M1P L=4 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2P L=4 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M1P L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2P L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1520 -270 1520 -200 {lab=VA}
 N 1520 -200 1520 -130 {lab=VA}
 N 1720 -130 1720 -200 {lab=IOUTP}
@@ -203,14 +205,15 @@ C {lab_pin.sym} 1520 -100 0 1 {name=l73 lab=AVSS}
 C {lab_pin.sym} 1720 -200 0 1 {name=l74 lab=IOUTP}
 C {lab_pin.sym} 1720 -70 0 0 {name=l75 lab=S2P}
 C {lab_pin.sym} 1720 -100 0 1 {name=l76 lab=AVSS}
-T {105 uA, fixed; L=4 for flicker, gm/Id near 3.5} 1540 -360 0 0 0.2 0.2 {}
-T {L=4 for flicker; 1 kOhm in the source halves its noise
-and keeps 50 mV over Vdsat at 168 uA, ff, VA at 0.725 V} 1540 -60 0 0 0.2 0.2 {}
+T {105 uA, fixed; L=4 for flicker, gm/Id near 3.7} 1540 -360 0 0 0.2 0.2 {}
+T {L=4 for flicker; 1 kOhm in the source takes its noise
+from 7.8 to 5 nV/rtHz at tt; W=72 keeps 50 mV over Vdsat
+at 168 uA, ff, with VA at 0.725 V and S1 at 0.19 V} 1540 -60 0 0 0.2 0.2 {}
 T {copy of M1 in a pair fed by MT2: it repeats
 M1's difference current, while its common
-mode stays at MT2's, so charge that the
-common-mode capacitors draw through M1
-never reaches cell 1} 1740 -40 0 0 0.2 0.2 {}
+mode stays at MT2's, so the common-mode
+charge that M1 passes reaches cell 1 only
+through the capacitance at S2} 1740 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -550 0 0 {name=M9P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -580 0 1 {name=l77 lab=VA}
 C {lab_pin.sym} 1480 -550 0 0 {name=l78 lab=ENB}
@@ -226,8 +229,8 @@ C {lab_pin.sym} 1640 -220 0 0 {name=l81 lab=AVSS}
 T {OTA N} 2800 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -250 0 1 {name=M6N L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -250 0 0 {name=M7N L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -100 0 1 {name=M3N L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 -100 0 0 {name=M4N L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -100 0 1 {name=M3N L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 -100 0 0 {name=M4N L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2780 20 0 1 {name=MTN L=1 W=140 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2880 -220 2880 -180 {lab=DN}
 N 2880 -180 2880 -130 {lab=DN}
@@ -266,7 +269,7 @@ C {lab_pin.sym} 2780 -550 0 0 {name=l94 lab=ENB}
 C {lab_pin.sym} 2820 -520 0 0 {name=l95 lab=AVSS}
 C {lab_pin.sym} 2820 -550 0 1 {name=l96 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -550 0 0 {name=CGN model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2960 -580 0 0 {name=l97 lab=G1N}
+C {lab_pin.sym} 2960 -580 0 0 {name=l97 lab=CCN}
 C {lab_pin.sym} 2960 -520 0 0 {name=l98 lab=AVSS}
 C {capa.sym} 3100 -550 0 0 {name=CwN2 m=1 value=10f}
 C {lab_pin.sym} 3100 -580 0 0 {name=l99 lab=G1N}
@@ -274,8 +277,8 @@ C {lab_pin.sym} 3100 -520 0 0 {name=l100 lab=AVSS}
 
 T {FORCING BRANCH N} 2280 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -300 0 1 {name=M5N L=4 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 1 {name=M1N L=4 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 1 {name=M2N L=4 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 1 {name=M1N L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 1 {name=M2N L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2480 -270 2480 -200 {lab=VB}
 N 2480 -200 2480 -130 {lab=VB}
 N 2280 -130 2280 -200 {lab=IOUTN}
@@ -301,16 +304,16 @@ N 2360 -290 2360 -280 {lab=VB}
 C {lab_pin.sym} 2360 -220 0 0 {name=l114 lab=AVSS}
 
 T {COMMON SOURCES} 1700 120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 250 0 0 {name=RT[5:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 220 0 0 {name=l115 lab=S1,T[4:0]}
-C {lab_pin.sym} 1600 280 0 0 {name=l116 lab=T[4:0],AVSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 250 0 0 {name=RT[6:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 220 0 0 {name=l115 lab=S1,T[5:0]}
+C {lab_pin.sym} 1600 280 0 0 {name=l116 lab=T[5:0],AVSS}
 C {lab_pin.sym} 1580 250 0 0 {name=l117 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 250 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1760 220 0 0 {name=l118 lab=S1}
 C {lab_pin.sym} 1760 280 0 0 {name=l119 lab=AVSS}
-T {six R_in units carry M5P + M5N, so S1 sits near
-0.16 V as a ratio of res_high_po and VREF; CT holds
-S1 while the common-mode capacitors charge} 1500 300 0 0 0.2 0.2 {}
+T {seven R_in units carry M5P + M5N, so S1 sits near
+0.19 V as a ratio of res_high_po and VREF; CT holds
+S1 while the forced nodes move in common mode} 1500 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 250 0 0 {name=MT2 L=1 W=185 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 220 0 0 {name=l120 lab=S2}
 C {lab_pin.sym} 2220 250 0 0 {name=l121 lab=IBIAS}
@@ -341,6 +344,28 @@ T {eight R_in units (1 kOhm) under each of M1 and M2, equal on both
 so M2 still copies M1 1:1; they take the noise of M1 and M2 from
 7.8 to 4.9 nV/rtHz each at the pins, tt} 1480 540 0 0 0.2 0.2 {}
 
+C {sky130_fd_pr/res_high_po_5p73.sym} 1360 -640 0 0 {name=RCP[7:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 -670 0 0 {name=l220 lab=G1P,KCP[6:0]}
+C {lab_pin.sym} 1360 -610 0 0 {name=l221 lab=KCP[6:0],CCP}
+C {lab_pin.sym} 1340 -640 0 0 {name=l222 lab=AVSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2960 -640 0 0 {name=RCN[7:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2960 -670 0 0 {name=l224 lab=G1N,KCN[6:0]}
+C {lab_pin.sym} 2960 -610 0 0 {name=l225 lab=KCN[6:0],CCN}
+C {lab_pin.sym} 2940 -640 0 0 {name=l226 lab=AVSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2440 -620 0 0 {name=RG L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2440 -650 0 0 {name=l230 lab=ENB}
+C {lab_pin.sym} 2440 -590 0 0 {name=l231 lab=TG}
+C {lab_pin.sym} 2420 -620 0 0 {name=l232 lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 -520 0 0 {name=MG L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 -550 0 1 {name=l233 lab=TG}
+C {lab_pin.sym} 2420 -520 0 0 {name=l234 lab=FAST}
+C {lab_pin.sym} 2460 -490 0 1 {name=l235 lab=ENB}
+C {lab_pin.sym} 2460 -520 0 1 {name=l236 lab=AVSS}
+T {The triode gates hang on ENB through 36 kOhm, so they follow
+a common-mode step at the forced nodes instead of drawing
+5 uA of gate charge through M1. MG ties them to ENB while
+FAST is high, so they reach AVSS early in the wake-up.} 2500 -660 0 0 0.2 0.2 {}
+
 T {R_IN, TRIODE AND FLATNESS ZERO} 1800 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1900 -760 0 0 {name=RA[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -790 0 0 {name=l124 lab=VA,RA[14:0]}
@@ -349,12 +374,12 @@ C {lab_pin.sym} 1880 -760 0 0 {name=l126 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -760 0 0 {name=MR1[11:0] L=0.35 W=100 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 -790 0 0 {name=l127 lab=RC}
 C {lab_pin.sym} 2040 -730 0 0 {name=l128 lab=RA}
-C {lab_pin.sym} 2000 -760 0 0 {name=l129 lab=ENB}
+C {lab_pin.sym} 2000 -760 0 0 {name=l129 lab=TG}
 C {lab_pin.sym} 2040 -760 0 1 {name=l130 lab=RC}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -760 0 0 {name=MR2[11:0] L=0.35 W=100 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -790 0 0 {name=l131 lab=RC}
 C {lab_pin.sym} 2180 -730 0 0 {name=l132 lab=RB}
-C {lab_pin.sym} 2140 -760 0 0 {name=l133 lab=ENB}
+C {lab_pin.sym} 2140 -760 0 0 {name=l133 lab=TG}
 C {lab_pin.sym} 2180 -760 0 1 {name=l134 lab=RC}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -760 0 0 {name=RB[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -790 0 0 {name=l135 lab=VB,RB[14:0]}
@@ -367,13 +392,16 @@ C {lab_pin.sym} 2460 -790 0 0 {name=l138 lab=RC}
 C {lab_pin.sym} 2420 -760 0 0 {name=l139 lab=ENB}
 C {lab_pin.sym} 2460 -730 0 0 {name=l140 lab=AVSS}
 C {lab_pin.sym} 2460 -760 0 1 {name=l141 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -760 0 0 {name=CA model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -760 0 0 {name=CA[1:0] model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2580 -790 0 0 {name=l142 lab=RA}
-C {lab_pin.sym} 2580 -730 0 0 {name=l143 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -760 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2580 -730 0 0 {name=l143 lab=VINP,VINN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -760 0 0 {name=CB[1:0] model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2680 -790 0 0 {name=l144 lab=RB}
-C {lab_pin.sym} 2680 -730 0 0 {name=l145 lab=AVSS}
-T {common-mode conductance for the input loop} 2540 -700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2680 -730 0 0 {name=l145 lab=VINP,VINN}
+T {common-mode conductance for the input loop, 4.7 pF per
+side, split between VINP and VINN: a common-mode step at
+the pins moves both plates, so it draws no charge through
+M1, while for the loop the pins are AC ground} 2540 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1900 -1000 0 0 {name=RZA[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -1030 0 0 {name=l146 lab=VA,ZA[14:0]}
 C {lab_pin.sym} 1900 -970 0 0 {name=l147 lab=ZA[14:0],ZA}
@@ -385,9 +413,11 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1000 0 0 {name=RZB[15:0] L=0.92 mode
 C {lab_pin.sym} 2300 -1030 0 0 {name=l151 lab=VB,ZB[14:0]}
 C {lab_pin.sym} 2300 -970 0 0 {name=l152 lab=ZB[14:0],ZB}
 C {lab_pin.sym} 2280 -1000 0 0 {name=l153 lab=AVSS}
-T {zero across R_in, (R_in + R_z) CF = (R_tap/2) C_L, about 100 MHz, so
-it follows res_high_po like the output pole; R_z (2 x 16 units) puts
-the network's pole near 230 MHz, which the input loop needs} 1800 -1120 0 0 0.2 0.2 {}
+T {flatness zero: CF = 0.17 pF (9 x 9 um) in series with R_z = R_in acts
+as 0.29 pF across R_in below 50 MHz, so R_in CF follows res_high_po like the
+tap-to-load pole (R_tap/2) C_L; with the loop's own rise the stage gains
+0.21 dB from 2 to 15 MHz at tt (0.26 at ss, 0.17 at ff). R_z keeps the forced
+node at R_in/4 or more: a plain 0.4 pF across R_in cost the loop 18 degrees} 1800 -1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 -180 0 1 {name=l154 lab=G1P}
 C {lab_pin.sym} 2560 -180 0 0 {name=l155 lab=G1N}
 C {lab_pin.sym} 1080 -180 0 0 {name=l156 lab=DP}

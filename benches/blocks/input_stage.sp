@@ -50,6 +50,16 @@ XLCN ON CASN MIDN AVDDL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=8.
 CWP OP 0 30f
 CWN ON 0 30f
 
+* LOOP PROBES, OPEN UNTIL THE MARGIN RUN
+RFA XDUT.VA NFA 1e12
+VFA NFA 0 dc 0 ac 1
+RFB XDUT.VB NFB 1e12
+VFB NFB 0 dc 0 ac 1
+RGA XDUT.G1P NGA 1e12
+VGA NGA 0 dc 0
+RGB XDUT.G1N NGB 1e12
+VGB NGB 0 dc 0
+
 .control
 set num_threads=1
 set width=300
@@ -95,38 +105,61 @@ let rise_db = db(gm_15m/gm_2m)
 print rise_db
 
 * LOOP MARGIN
-* The forced node over the OTA's own input difference is the return ratio; the drive mode picks
-* the differential or the common-mode loop.
+* The common-mode capacitors return to the input pins, so a drive at the pins also reaches
+* the forced nodes outside the loop and the ratio of forced node to OTA input difference is
+* not the loop gain. The loop is opened at the forced nodes instead: they are held by ideal
+* sources at their operating point and driven, once with G1 free and once with G1 held too.
+* The extra current that the sources then supply over what the held network takes is the
+* return ratio.
+alter VDIF acmag = 0
+alter VCM acmag = 0
+op
+let va0 = v(XDUT.VA)
+let vb0 = v(XDUT.VB)
+let g1p0 = v(XDUT.G1P)
+let g1n0 = v(XDUT.G1N)
+alter VFA dc = va0
+alter VFB dc = vb0
+alter VGA dc = g1p0
+alter VGB dc = g1n0
+alter RFA = 1m
+alter RFB = 1m
 foreach mode dm cm
   strcmp differential $mode dm
   if $differential = 0
-    alter VDIF acmag = 1
-    alter VCM acmag = 0
+    alter VFB acphase = 180
   else
-    alter VDIF acmag = 0
-    alter VCM acmag = 1
+    alter VFB acphase = 0
   end
-  ac dec 50 10k 3G
-  let sign = 1 - 2*($differential = 0)
-  let forced = v(XDUT.VA) + sign*v(XDUT.VB)
-  let drive = v(XDUT.GP) + sign*v(XDUT.GN)
-  let loop = forced/(drive - forced)
+  alter RGA = 1e12
+  alter RGB = 1e12
+  ac dec 50 100k 2G
+  let ifree = i(VFA)
+  set free = $curplot
+  alter RGA = 1m
+  alter RGB = 1m
+  ac dec 50 100k 2G
+  let iheld = i(VFA)
+  let loop = ({$free}.ifree - iheld)/iheld
   let loop_mag = mag(loop)
   let loop_phase = 180/pi*cph(loop)
-  meas ac f_first when loop_mag=1 fall=1
-  meas ac f_last when loop_mag=1 fall=last
-  meas ac phase_first find loop_phase at=f_first
-  meas ac phase_last find loop_phase at=f_last
-  let pm = min(180 + phase_first, 180 + phase_last)
-  let f_mhz = f_first/1e6
+  meas ac f_cross when loop_mag=1 fall=1
+  meas ac phase_cross find loop_phase at=f_cross
+  meas ac loop15 find loop_mag at=15meg
+  let pm = 180 + phase_cross
+  let f_mhz = f_cross/1e6
   echo "pm_{$mode}_deg = $&pm"
   echo "f_{$mode}_mhz = $&f_mhz"
+  echo "loop15_{$mode} = $&loop15"
   set pm_$mode = "$&pm"
 end
 let pm_deg = min($pm_dm, $pm_cm)
 print pm_deg
+alter RFA = 1e12
+alter RFB = 1e12
+alter RGA = 1e12
+alter RGB = 1e12
 alter VDIF acmag = 1
-alter VCM acmag = 0
 
 * HEADROOM AT THE PEAKS OF A FULL-SCALE INPUT
 * The stage has no slow loop, so a static input at each peak gives the same operating point as
