@@ -364,7 +364,7 @@ C {lab_pin.sym} 2460 -520 0 1 {name=l236 lab=AVSS}
 T {The triode gates hang on ENB through 36 kOhm, so they follow
 a common-mode step at the forced nodes instead of drawing
 5 uA of gate charge through M1. MG ties them to ENB while
-FAST is high, so they reach AVSS early in the wake-up.} 2500 -660 0 0 0.2 0.2 {}
+FAST is high, so they reach AVSS early in the wake-up.} 2600 -600 0 0 0.2 0.2 {}
 
 T {R_IN, TRIODE AND FLATNESS ZERO} 1800 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1900 -760 0 0 {name=RA[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
