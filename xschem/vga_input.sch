@@ -406,18 +406,18 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1900 -1000 0 0 {name=RZA[15:0] L=0.92 mode
 C {lab_pin.sym} 1900 -1030 0 0 {name=l146 lab=VA,ZA[14:0]}
 C {lab_pin.sym} 1900 -970 0 0 {name=l147 lab=ZA[14:0],ZA}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l148 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CF model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l149 lab=ZA}
 C {lab_pin.sym} 2100 -970 0 0 {name=l150 lab=ZB}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1000 0 0 {name=RZB[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -1030 0 0 {name=l151 lab=VB,ZB[14:0]}
 C {lab_pin.sym} 2300 -970 0 0 {name=l152 lab=ZB[14:0],ZB}
 C {lab_pin.sym} 2280 -1000 0 0 {name=l153 lab=AVSS}
-T {flatness zero: CF = 0.17 pF (9 x 9 um) in series with R_z = R_in acts
-as 0.29 pF across R_in below 50 MHz, so R_in CF follows res_high_po like the
-tap-to-load pole (R_tap/2) C_L; with the loop's own rise the stage gains
-0.21 dB from 2 to 15 MHz at tt (0.26 at ss, 0.17 at ff). R_z keeps the forced
-node at R_in/4 or more: a plain 0.4 pF across R_in cost the loop 18 degrees} 1800 -1120 0 0 0.2 0.2 {}
+T {flatness zero: CF = 0.30 pF (12 x 12 um) in series with R_z = R_in. With the
+loop's own rise the stage gains 0.43 dB from 2 to 15 MHz at tt (0.56 at ss, 0.33 at
+ff), against 0.38, 0.53 and 0.27 dB of droop from the tap-to-load pole; both follow
+res_high_po. R_z keeps the forced node at R_in/4 or more: a plain 0.4 pF across
+R_in cost the loop 18 degrees} 1800 -1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 -180 0 1 {name=l154 lab=G1P}
 C {lab_pin.sym} 2560 -180 0 0 {name=l155 lab=G1N}
 C {lab_pin.sym} 1080 -180 0 0 {name=l156 lab=DP}

@@ -94,15 +94,21 @@ let triode_pct = $tri_worst
 print triode_pct
 alter VCM dc = 0.9
 
-* TRANSCONDUCTANCE AT 10 MHZ AND ITS FLATNESS
-ac lin 27 2meg 15meg
+* TRANSCONDUCTANCE AT 10 MHZ AND ITS RISE OVER THE BAND
+* The rise is meant to cancel the output stage's tap-to-load pole, so it is printed against
+* 1 MHz and as flat_rise_db, the gain at 15 MHz over the gain at 2 MHz.
+ac lin 141 1meg 15meg
 let gm = 0.5*(i(VON) - i(VOP))/(v(LP) - v(LN))
 let gm_mag = mag(gm)*1e6
 meas ac gm_us find gm_mag at=10meg
+meas ac gm_1m find gm_mag at=1meg
 meas ac gm_2m find gm_mag at=2meg
 meas ac gm_15m find gm_mag at=15meg
-let rise_db = db(gm_15m/gm_2m)
-print rise_db
+let rise_2m_db = db(gm_2m/gm_1m)
+let rise_10m_db = db(gm_us/gm_1m)
+let rise_15m_db = db(gm_15m/gm_1m)
+let flat_rise_db = db(gm_15m/gm_2m)
+print rise_2m_db rise_10m_db rise_15m_db flat_rise_db
 
 * LOOP MARGIN
 * The common-mode capacitors return to the input pins, so a drive at the pins also reaches
