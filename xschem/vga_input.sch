@@ -177,7 +177,7 @@ C {lab_pin.sym} 1220 -580 0 0 {name=l60 lab=G1P}
 C {lab_pin.sym} 1180 -550 0 0 {name=l61 lab=ENB}
 C {lab_pin.sym} 1220 -520 0 0 {name=l62 lab=AVSS}
 C {lab_pin.sym} 1220 -550 0 1 {name=l63 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -550 0 0 {name=CGP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -550 0 0 {name=CGP model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -580 0 0 {name=l64 lab=CCP}
 C {lab_pin.sym} 1360 -520 0 0 {name=l65 lab=AVSS}
 T {1.4 pF behind 1 kOhm: the resistor puts a zero near
@@ -191,8 +191,8 @@ T {wire load estimate} 1560 -560 0 0 0.2 0.2 {}
 
 T {FORCING BRANCH P} 1480 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=M5P L=4 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M1P L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2P L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M1P L=2 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2P L=2 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1520 -270 1520 -200 {lab=VA}
 N 1520 -200 1520 -130 {lab=VA}
 N 1720 -130 1720 -200 {lab=IOUTP}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 2820 -580 0 0 {name=l93 lab=G1N}
 C {lab_pin.sym} 2780 -550 0 0 {name=l94 lab=ENB}
 C {lab_pin.sym} 2820 -520 0 0 {name=l95 lab=AVSS}
 C {lab_pin.sym} 2820 -550 0 1 {name=l96 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -550 0 0 {name=CGN model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -550 0 0 {name=CGN model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2960 -580 0 0 {name=l97 lab=CCN}
 C {lab_pin.sym} 2960 -520 0 0 {name=l98 lab=AVSS}
 C {capa.sym} 3100 -550 0 0 {name=CwN2 m=1 value=10f}
@@ -277,8 +277,8 @@ C {lab_pin.sym} 3100 -520 0 0 {name=l100 lab=AVSS}
 
 T {FORCING BRANCH N} 2280 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -300 0 1 {name=M5N L=4 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 1 {name=M1N L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 1 {name=M2N L=4 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 1 {name=M1N L=2 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 1 {name=M2N L=2 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2480 -270 2480 -200 {lab=VB}
 N 2480 -200 2480 -130 {lab=VB}
 N 2280 -130 2280 -200 {lab=IOUTN}
@@ -319,6 +319,15 @@ C {lab_pin.sym} 2260 220 0 0 {name=l120 lab=S2}
 C {lab_pin.sym} 2220 250 0 0 {name=l121 lab=IBIAS}
 C {lab_pin.sym} 2260 280 0 0 {name=l122 lab=AVSS}
 C {lab_pin.sym} 2260 250 0 1 {name=l123 lab=AVSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 250 0 0 {name=CXP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2540 220 0 0 {name=l240 lab=G1P}
+C {lab_pin.sym} 2540 280 0 0 {name=l241 lab=S2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 250 0 0 {name=CXN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2680 220 0 0 {name=l242 lab=G1N}
+C {lab_pin.sym} 2680 280 0 0 {name=l243 lab=S2}
+T {0.39 pF from each gate to S2: a common-mode step moves G1 and S2
+together, and these supply S2's charge from the OTA instead of through
+M2 into cell 1 (0.35 to 0.17 uA peak at tt for 10 mV in 1 ns)} 2500 310 0 0 0.2 0.2 {}
 T {M2 pair tail, 4.63 x IBIAS: equal to M5P + M5N at tt,
 so both pairs run at one current; wide for Vdsat
 near 0.1 V at 0.19 V} 2300 200 0 0 0.2 0.2 {}
@@ -406,7 +415,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1900 -1000 0 0 {name=RZA[15:0] L=0.92 mode
 C {lab_pin.sym} 1900 -1030 0 0 {name=l146 lab=VA,ZA[14:0]}
 C {lab_pin.sym} 1900 -970 0 0 {name=l147 lab=ZA[14:0],ZA}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l148 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CF model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l149 lab=ZA}
 C {lab_pin.sym} 2100 -970 0 0 {name=l150 lab=ZB}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1000 0 0 {name=RZB[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
