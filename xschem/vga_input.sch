@@ -415,7 +415,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1900 -1000 0 0 {name=RZA[15:0] L=0.92 mode
 C {lab_pin.sym} 1900 -1030 0 0 {name=l146 lab=VA,ZA[14:0]}
 C {lab_pin.sym} 1900 -970 0 0 {name=l147 lab=ZA[14:0],ZA}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l148 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CF model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -1000 0 0 {name=CF model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 0 {name=l149 lab=ZA}
 C {lab_pin.sym} 2100 -970 0 0 {name=l150 lab=ZB}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1000 0 0 {name=RZB[15:0] L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
