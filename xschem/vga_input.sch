@@ -55,7 +55,7 @@ C {lab_pin.sym} 480 -130 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 520 -100 0 0 {name=l15 lab=VBP}
 C {lab_pin.sym} 520 -130 0 0 {name=l16 lab=AVDD}
 T {PD: IBIAS low, VBP high} 540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -130 0 0 {name=MF1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -130 0 0 {name=MF1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MF2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -100 720 -60 {lab=FASTB}
 N 720 -60 720 -30 {lab=FASTB}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 720 -160 0 0 {name=l19 lab=AVDD}
 C {lab_pin.sym} 720 -130 0 0 {name=l20 lab=AVDD}
 C {lab_pin.sym} 720 30 0 0 {name=l21 lab=AVSS}
 C {lab_pin.sym} 720 0 0 0 {name=l22 lab=AVSS}
-T {FAST inverter} 740 -20 0 0 0.2 0.2 {}
+T {FAST inverter; MF1 long, so it leaks little in PD at ff, 85 C} 740 -20 0 0 0.2 0.2 {}
 
 T {INPUT GATES} 0 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 380 1 0 {name=MS1P L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -172,6 +172,12 @@ at ss with VA at 0.725 V; forced node on the diode side} 1000 80 0 0 0.2 0.2 {}
 T {tail 7 x IBIAS} 1260 30 0 0 0.2 0.2 {}
 T {loads at a quarter of the pair's gm; L=1 keeps the
 mirror pole near 250 MHz} 1000 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -550 0 0 {name=M10P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -580 0 0 {name=l250 lab=AVDD}
+C {lab_pin.sym} 980 -550 0 0 {name=l251 lab=EN}
+C {lab_pin.sym} 1020 -520 0 0 {name=l252 lab=DP}
+C {lab_pin.sym} 1020 -550 0 1 {name=l253 lab=AVDD}
+T {PD: loads off, so they leak no current into G1 and M8} 940 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -550 0 0 {name=M8P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 0 {name=l60 lab=G1P}
 C {lab_pin.sym} 1180 -550 0 0 {name=l61 lab=ENB}
@@ -263,6 +269,11 @@ C {lab_pin.sym} 2680 -100 0 0 {name=l89 lab=AVSS}
 C {lab_pin.sym} 2800 20 0 1 {name=l90 lab=IBIAS}
 C {lab_pin.sym} 2760 50 0 1 {name=l91 lab=AVSS}
 C {lab_pin.sym} 2760 20 0 0 {name=l92 lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -550 0 0 {name=M10N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 -580 0 0 {name=l254 lab=AVDD}
+C {lab_pin.sym} 3220 -550 0 0 {name=l255 lab=EN}
+C {lab_pin.sym} 3260 -520 0 0 {name=l256 lab=DN}
+C {lab_pin.sym} 3260 -550 0 1 {name=l257 lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -550 0 0 {name=M8N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -580 0 0 {name=l93 lab=G1N}
 C {lab_pin.sym} 2780 -550 0 0 {name=l94 lab=ENB}
