@@ -166,12 +166,12 @@ C {lab_pin.sym} 1320 -100 0 1 {name=l56 lab=AVSS}
 C {lab_pin.sym} 1200 20 0 0 {name=l57 lab=IBIAS}
 C {lab_pin.sym} 1240 50 0 0 {name=l58 lab=AVSS}
 C {lab_pin.sym} 1240 20 0 1 {name=l59 lab=AVSS}
-T {pair near 2 mS each, weak inversion at 84 uA, for the
-OTA noise; wide for a low Vgs, so the tail keeps 50 mV
-at ss with VA at 0.725 V; forced node on the diode side} 1000 80 0 0 0.2 0.2 {}
+T {pair at 87 uA each, weak inversion, for the OTA noise; L=0.35
+keeps its gate load on the forced node small, and the width keeps
+Vgs low, so the tail keeps 50 mV at ss with VA at 0.725 V; forced
+node on the diode side} 1000 80 0 0 0.2 0.2 {}
 T {tail 7 x IBIAS} 1260 30 0 0 0.2 0.2 {}
-T {loads at a quarter of the pair's gm; L=1 keeps the
-mirror pole near 250 MHz} 1000 -390 0 0 0.2 0.2 {}
+T {loads at a quarter of the pair's gm; L=1} 1000 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -550 0 0 {name=M10P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -580 0 0 {name=l250 lab=AVDD}
 C {lab_pin.sym} 980 -550 0 0 {name=l251 lab=EN}
@@ -186,10 +186,9 @@ C {lab_pin.sym} 1220 -550 0 1 {name=l63 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -550 0 0 {name=CGP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -580 0 0 {name=l64 lab=CCP}
 C {lab_pin.sym} 1360 -520 0 0 {name=l65 lab=AVSS}
-T {1.4 pF behind 1 kOhm: the resistor puts a zero near
-110 MHz, which buys 7 degrees of margin with the
-flatness zero in place; more capacitance costs HD3,
-since the loop gain at 15 MHz falls with it} 1390 -590 0 0 0.2 0.2 {}
+T {1.4 pF behind 1 kOhm: the resistor's zero buys margin. A smaller
+capacitor raises the loop gain at 15 MHz, which sets HD3, but lets
+the gates move faster on a common-mode step (see CXP)} 1390 -590 0 0 0.2 0.2 {}
 C {capa.sym} 1540 -550 0 0 {name=CwP2 m=1 value=10f}
 C {lab_pin.sym} 1540 -580 0 0 {name=l66 lab=G1P}
 C {lab_pin.sym} 1540 -520 0 0 {name=l67 lab=AVSS}
@@ -212,9 +211,10 @@ C {lab_pin.sym} 1720 -200 0 1 {name=l74 lab=IOUTP}
 C {lab_pin.sym} 1720 -70 0 0 {name=l75 lab=S2P}
 C {lab_pin.sym} 1720 -100 0 1 {name=l76 lab=AVSS}
 T {105 uA, fixed; L=4 for flicker, gm/Id near 3.7} 1540 -360 0 0 0.2 0.2 {}
-T {L=4 for flicker; 1 kOhm in the source takes its noise
-from 7.8 to 5 nV/rtHz at tt; W=72 keeps 50 mV over Vdsat
-at 168 uA, ff, with VA at 0.725 V and S1 at 0.19 V} 1540 -60 0 0 0.2 0.2 {}
+T {L=2: a quarter of the gate of L=4, so the loop has twice the
+gain at 15 MHz. 1 kOhm in the source holds its share at the pins
+to 5.3 nV/rtHz at tt, 0.4 % of it flicker; W=36 keeps 50 mV over
+Vdsat at 168 uA, ff, with VA at 0.725 V and S1 at 0.19 V} 1540 -60 0 0 0.2 0.2 {}
 T {copy of M1 in a pair fed by MT2: it repeats
 M1's difference current, while its common
 mode stays at MT2's, so the common-mode
@@ -330,15 +330,16 @@ C {lab_pin.sym} 2260 220 0 0 {name=l120 lab=S2}
 C {lab_pin.sym} 2220 250 0 0 {name=l121 lab=IBIAS}
 C {lab_pin.sym} 2260 280 0 0 {name=l122 lab=AVSS}
 C {lab_pin.sym} 2260 250 0 1 {name=l123 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 250 0 0 {name=CXP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2540 220 0 0 {name=l240 lab=G1P}
-C {lab_pin.sym} 2540 280 0 0 {name=l241 lab=S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 250 0 0 {name=CXN model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2680 220 0 0 {name=l242 lab=G1N}
-C {lab_pin.sym} 2680 280 0 0 {name=l243 lab=S2}
-T {0.39 pF from each gate to S2: a common-mode step moves G1 and S2
-together, and these supply S2's charge from the OTA instead of through
-M2 into cell 1 (0.35 to 0.17 uA peak at tt for 10 mV in 1 ns)} 2500 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 250 0 0 {name=CXP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2740 220 0 0 {name=l240 lab=G1P}
+C {lab_pin.sym} 2740 280 0 0 {name=l241 lab=S2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 250 0 0 {name=CXN model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2880 220 0 0 {name=l242 lab=G1N}
+C {lab_pin.sym} 2880 280 0 0 {name=l243 lab=S2}
+T {1.4 pF from each gate to S2. A common-mode step moves G1 and S2
+together, and these supply S2's charge from the OTA instead of
+through M2 into cell 1: 0.76 uA peak without them at tt, 0.18 uA
+with them, for 10 mV in 1 ns. They cost a third of the loop gain} 2700 310 0 0 0.2 0.2 {}
 T {M2 pair tail, 4.63 x IBIAS: equal to M5P + M5N at tt,
 so both pairs run at one current; wide for Vdsat
 near 0.1 V at 0.19 V} 2300 200 0 0 0.2 0.2 {}
@@ -433,8 +434,8 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1000 0 0 {name=RZB[15:0] L=0.92 mode
 C {lab_pin.sym} 2300 -1030 0 0 {name=l151 lab=VB,ZB[14:0]}
 C {lab_pin.sym} 2300 -970 0 0 {name=l152 lab=ZB[14:0],ZB}
 C {lab_pin.sym} 2280 -1000 0 0 {name=l153 lab=AVSS}
-T {flatness zero: CF = 0.30 pF (12 x 12 um) in series with R_z = R_in. With the
-loop's own rise the stage gains 0.43 dB from 2 to 15 MHz at tt (0.56 at ss, 0.33 at
+T {flatness zero: CF = 0.35 pF (13 x 13 um) in series with R_z = R_in. With the
+loop's own rise the stage gains 0.41 dB from 2 to 15 MHz at tt (0.57 at ss, 0.29 at
 ff), against 0.38, 0.53 and 0.27 dB of droop from the tap-to-load pole; both follow
 res_high_po. R_z keeps the forced node at R_in/4 or more: a plain 0.4 pF across
 R_in cost the loop 18 degrees} 1800 -1120 0 0 0.2 0.2 {}
