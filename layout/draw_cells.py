@@ -61,10 +61,16 @@ def is_cap(device):
     return device["model"].startswith("cap_mim")
 
 
+def is_res(device):
+    return device["model"].startswith("res_")
+
+
 def mos_key(device):
     params = device["params"]
     if is_cap(device):
         return (device["model"], float(params["W"]), float(params["L"]), 1)
+    if is_res(device):
+        return (device["model"], 0.35, float(params["L"]), 1)
     width, length, fingers = float(params["W"]), float(params["L"]), int(params.get("nf", 1))
     return (device["model"], round(width / fingers, 3), length, fingers)
 
@@ -78,6 +84,8 @@ def generate_devices(keys, folder):
         script.append(f"box {index * 40}um 0um {index * 40}um 0um")
         if model.startswith("cap_mim"):
             script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length}")
+        elif model.startswith("res_"):
+            script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} guard 0")
         else:
             script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} nf {fingers} "
                           f"guard 0 topc 1 botc 0 full_metal 1")
@@ -196,10 +204,10 @@ def expand_rows(cell, plan, devices):
         kind, rail = row["fill"], row["rail"]
         chosen = [name for name, device in devices.items() if name not in placed and "half" not in device
                   and not name.startswith("DUMMY") and device_kind(device) == kind
-                  and (kind == "cap" or device["nets"][3] == rail)]
+                  and (kind in ("cap", "res") or device["nets"][-1] == rail)]
         length, names = 0, []
         for name in chosen:
-            width = 20000 if kind == "cap" else 2000 + 1000 * float(devices[name]["params"]["W"])
+            width = 2000 + 1000 * float(devices[name]["params"].get("W", 1))
             if names and length + width > ROW_LENGTH:
                 rows.append(dict(rail=rail, devices=names))
                 length, names = 0, []
@@ -219,7 +227,7 @@ def expand_rows(cell, plan, devices):
             raise SystemExit(f"draw_cells.py: {cell}: a row mixes {' and '.join(sorted(kinds))}")
         for name in row["devices"]:
             device = devices[name]
-            if not is_cap(device) and device["nets"][3] != row["rail"]:
+            if not is_cap(device) and device["nets"][-1] != row["rail"]:
                 raise SystemExit(f"draw_cells.py: {cell}: {name} has its bulk on {device['nets'][3]}, "
                                  f"its row on {row['rail']}")
     return rows
@@ -228,6 +236,8 @@ def expand_rows(cell, plan, devices):
 def device_kind(device):
     if is_cap(device):
         return "cap"
+    if is_res(device):
+        return "res"
     return "pmos" if device["model"].startswith("pfet") else "nmos"
 
 
@@ -273,6 +283,10 @@ def draw(cell, folder):
             if capacitors:
                 top_nets += [net for net in device["nets"][:2] if net not in top_nets]
                 continue
+            if device_kind(device) == "res":
+                top_nets += [device["nets"][0]] if device["nets"][0] not in top_nets else []
+                bottom_nets += [device["nets"][1]] if device["nets"][1] not in bottom_nets else []
+                continue
             drain, gate, source = device["nets"][:3]
             for net in (source, drain):
                 if net not in bottom_nets:
@@ -307,6 +321,17 @@ def draw(cell, folder):
                     vias.append((net, middle, top_y[net]))
                 x += box.width() + 4 * DEVICE_GAP
                 continue
+            if device_kind(device) == "res":
+                ends = sorted(shapes(layout, device_cell, MET1), key=lambda b: b.top, reverse=True)
+                for end, net, track in ((ends[0], device["nets"][0], top_y), (ends[-1], device["nets"][1], bottom_y)):
+                    middle = origin_x + end.center().x
+                    inside = centre + (end.bottom if track is top_y else end.top)
+                    low, high = sorted((inside, track[net]))
+                    sheet.box(MET1, middle - 130, low, middle + 130, high)
+                    sheet.via1(middle, track[net])
+                    vias.append((net, middle, track[net]))
+                x += box.width() + 3 * DEVICE_GAP
+                continue
             drain, gate, source = device["nets"][:3]
             strips, pads = terminals(layout, device_cell)
             for k, strip in enumerate(strips):
@@ -332,7 +357,7 @@ def draw(cell, folder):
             continue
 
         # GUARD RING AND WELL
-        well = "n" if device_kind(row_devices[0][1]) == "pmos" else "p"
+        well = "n" if device_kind(row_devices[0][1]) == "pmos" else "p"      # resistors sit on the substrate
         for strip_y in (strip_low, strip_high):
             stub_x = sheet.tap_strip(800, row_right, strip_y, well)
             sheet.box(MET1, stub_x - 130, bottom_y[row["rail"]], stub_x + 130, strip_y + 100)
@@ -373,7 +398,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
     args = parser.parse_args(argv)
     for cell in args.cells:
-        folder = Path(args.out) / cell
+        folder = Path(args.out).resolve() / cell
         folder.mkdir(parents=True, exist_ok=True)
         draw(cell, folder)
         (Path(args.out) / f"{cell}.gds").write_bytes((folder / f"{cell}.gds").read_bytes())

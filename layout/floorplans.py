@@ -31,6 +31,7 @@ def cell_plan(supply, ground, unit, cascode, bank, bank_cascode, unit_model, ban
             {"fill": "pmos", "rail": "AVDD"},
             *({"fill": "pmos", "rail": rail} for rail in level_rails),
             {"fill": "nmos", "rail": "AVSS"},
+            {"fill": "res", "rail": "AVSS"},
             {"fill": "cap", "rail": "AVSS"},
         ],
     }
@@ -43,5 +44,5 @@ FLOORPLANS = {
         cascode=["XMCDP", "XMC0N", "XMC1P", "XMC2N[0]", "XMC2P[1]", "XMCDN", "XMC0P", "XMC1N", "XMC2P[0]", "XMC2N[1]"],
         bank=["XMBP[0]", "XMBN[0]", "XMBP[1]", "XMBN[1]", "XMBP[2]", "XMBN[2]", "XMRU"],
         bank_cascode=["XMBC1P", "XMBC1N", "XMBC2P[0]", "XMBC2N[0]", "XMBC2P[1]", "XMBC2N[1]", "XMRC"],
-        unit_model="pfet_01v8_lvt", bank_model="nfet_01v8", level_rails=["INP", "INN"]),
+        unit_model="pfet_01v8_lvt", bank_model="nfet_01v8", level_rails=[]),
 }
