@@ -84,6 +84,68 @@ probe with current meters between the leaves for the gain and HD3 notes.
 - **CMFB out of range at ss and ff before the cells returned their own DC.** Cell 3's net sink
   was 243 uA at ss and 2.7 uA at ff against 105 uA, outside the CMFB's 40 to 200 uA.
 
+## Output stage, second revision
+
+The second revision has NMOS cascoded loads, a CMFB on the string centre against a switched VOCM
+divider, and an offset servo with a slow and a FAST pair on one integrator. Figures are from its
+block bench (`benches/blocks/output_stage.sp` through `signoff sim`, schematic).
+
+- **Loads in triode on the first run.** The cascode gate came out at 0.87 V from a 1/2 bias
+  diode, which left the load drains at 0.07 V. The load and cascode widths were doubled and the
+  bias diode became 0.5/2, which puts the cascode gate at 1.0 V and the load drains at 0.22 V.
+- **Servo offset of 17 mV at the string ends in slow mode.** One OTA ran its mirror at about
+  35 nA while its reference copied the FAST current, so the pair and mirror in weak inversion saw
+  unequal drain voltages. The servo now has a slow and a FAST pair on one integrator, each at the
+  reference's current density; the offset is under 2 mV.
+- **FAST corner too low.** It was 2.4 MHz, then 4.06 MHz at ss, and 4.7 mV stayed at ff with a
+  20 uA error because a FAST pair of L=0.5 gave an OTA gain of only 17. A 16 uA tail, a 16/1
+  pair, 48/1 mirrors and a 2 pF integrator give 4.8 MHz at ss and 0.5 to 2.3 mV left in FAST.
+- **HD3 of -39 dBc at ss from the tap switches.** A regular-Vt nfet 2/0.15 with an lvt pfet
+  4/0.35 had almost no overdrive at VOCM at -20 C and 1.71 V, so the switch resistance swung with
+  the signal into 0.5 pF; the string ends alone read -94 dBc. Low-Vt switches (nfet 6/0.15, pfet
+  16/0.35, each PMOS well on its tap) give -70 dBc.
+- **Output drifted 50 mV within 500 ns after FAST fell.** The FAST mirror gate and tail decayed
+  slowly and the dying pair kept discharging the integrator; pulling them down hard still left
+  20 mV of channel charge. A switch now disconnects the FAST pair from the integrator first, which
+  leaves 0.2 to 0.4 mV.
+- **Static headroom of -9 mV at ss on the trim tail.** The trim node sat at 1.39 V with the
+  integrator at 0.64 V. A 16/1 trim pair, a lower-density reference and an 8/1 CMFB pair give
+  65 mV at the worst corner.
+- **The tap-to-load pole is about half the plan's ideal figure.** At tap 5 it is 49 MHz at tt,
+  41 MHz at ss and 58 MHz at ff. Removing items one at a time at ss: the off tap switches on the
+  port take about 15 %, cell 3's output stacks at A = 4 about 10 to 17 %, the string's own
+  capacitance about 5 % and the servo's sense gates about 4 %. Smaller switches barely move the
+  pole and cost 4 to 10 dB of HD3, so the zero across R_in is sized to this pole instead, about
+  0.8 pF rather than the plan's 0.4 pF.
+
+## Input stage, second revision
+
+The M2 copies run as a pair with its own tail, M1 and M2 have 1 kOhm of source degeneration,
+the common-mode capacitors return to the input pins, and the triode gates are bootstrapped.
+Figures are from `benches/blocks/input_stage.sp` through `signoff sim` (schematic).
+
+- **Common-mode step current reached cell 1.** The common-mode capacitors and about 5 uA of
+  triode gate charge flowed through M1, and the M2 pair passed whatever charged the capacitance at
+  its common source. With the capacitors returned to the input pins and the triode gates
+  bootstrapped, the peak for a 10 mV, 1 ns step fell from 1.2 to 1.6 uA to 0.10 to 0.20 uA,
+  against 0.25 uA that maps to 50 mV at the output at code 40.
+- **The loop-gain probe no longer held.** With the common-mode capacitors on the pins, a drive at
+  the pins reaches the forced nodes outside the loop, and the old ratio read 121 degrees for the
+  common-mode loop. `loop_vi` now opens the loop at the forced nodes.
+- **Headroom at ss and ff.** The OTA tail had 47 mV at ss and M1 43 mV at ff, 1.89 V. A wider
+  pair and wider M1 and M2 give 62 mV or more at every corner.
+- **HD3 of -52 to -55 dBc against -60.** The loop gain at 15 MHz is only 4 to 5, because poles
+  near 100 MHz (the 3.3 pF of M1 and M2 gates, the flatness network, the mirror pole) hold the
+  crossover near 65 MHz at 45 degrees. At ss a copy error from M1 to M2 adds about -57 dBc, of
+  which 2.5 dB comes from the swing at cell 1's diode. Degeneration, L=8, a wider M1 and a larger
+  tail did not gain.
+- **The stage's noise is 22.1 nV/rtHz at ss, 85 C, against about 18.** In the kit's models
+  nfet_01v8_lvt shows a thermal noise factor of 1.5 to 1.7 and pfet_01v8_lvt 0.8, against the 2/3
+  that the plan's table assumes, so the table's conditions cannot give its figures. The
+  degeneration took M1 and M2 from 7.8 to 4.9 nV/rtHz each at tt. Degenerating M5, doubling the
+  series gates and a larger tail together gave 21.0 at the cost of HD3 and common-mode current and
+  were not kept.
+
 ## Benches
 
 - **Control-language values vanished between analyses.** A vector made by `let` belongs to the
