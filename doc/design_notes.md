@@ -71,43 +71,6 @@ probe with current meters between the leaves for the gain and HD3 notes.
   drives, and the start-up pull-up fought the gate pull-up. The bench now alters the controls to
   the measured supply level; the two blocks draw 0.19 uA at ff, 85 C.
 
-- **The input loop had too little gain at 15 MHz for -60 dBc.** With M1 and M2 at L=4 their
-  3.3 pF of gate held the crossover near 60 MHz and the loop gain at 15 MHz near 4.7. The forced
-  nodes then carried the gate's third harmonic: VA - VB alone read -53 dBc at ss, the output
-  -51.4 dBc. M1 and M2 at L=2, W=36 quarter the gate. With the capacitors below the gain at
-  15 MHz is 9.3 at tt and HD3 is -63.1, -60.3 and -60.5 dBc at tt, ss and ff (-56.2 at ss, 85 C).
-  Flicker stays at 0.4 % of their noise at 5 MHz. Tried at L=4 without gain: a tail of 5 x IBIAS
-  (gain 6.2, margin 42 degrees) and a 0.65 pF gate capacitor (gain 5.9, margin 37 degrees).
-- **The faster gates put the common-mode step into cell 1.** A step at the pins moves G1 and
-  with it S2, whose capacitance (mostly MT2's drain) charged through M2: 0.35 uA peak at tt for
-  10 mV in 1 ns, 0.76 uA once the gate capacitor was cut. A 1.4 pF capacitor from each gate to S2
-  supplies that charge from the OTA instead, for 0.18, 0.19 and 0.16 uA at tt, ss and ff. It
-  costs a third of the loop gain at 15 MHz. Tried and dropped: the gate capacitors returned to S2
-  (common-mode margin -3.5 degrees), the gate-to-tail capacitors behind the 1 kOhm (1.7 uA), 0.4 pF from the pins
-  to the forced nodes (0.28 uA, 7 degrees less margin), capacitors from the pins to the OTA tails
-  (0.35 uA), MT2 at L=0.5 (0.22 uA, but M2's current fell to 64 uA).
-- **The flatness zero was sized for a 102 MHz pole.** The output stage's tap-to-load pole is
-  49, 41 and 58 MHz at tt, ss and ff, 0.38, 0.53 and 0.27 dB of droop from 2 to 15 MHz, while
-  0.17 pF in series with R_z = R_in gave a rise of 0.23 dB. CF is now 0.35 pF (13 x 13 um): the
-  stage rises 0.41, 0.57 and 0.29 dB, so the chain keeps +0.03, +0.04 and +0.02 dB before the
-  cells' poles near 200 MHz take about 0.06 dB. The series network lowers the crossover and
-  leaves the margin unchanged (49.0, 48.7, 47.0 degrees, 46.7 at worst over six mismatch draws
-  at ff).
-- **Shorter OTA pairs starved the tail at ss.** M3 and M4 at L=0.35, W=168 (to lighten the
-  forced nodes) left the tail 47 mV. At W=240 they keep 60 mV.
-- **The input stage drew 187 nA in power-down at ff, 85 C.** The OTA loads (pfet_01v8_lvt,
-  W=32) leaked 52 nA each into G1 and its pull-down, and the FAST inverter's pfet_01v8 at L=0.15
-  leaked 44 nA. A pfet_01v8 now ties each OTA's diode node to AVDD in PD and MF1 is L=0.5, for
-  109 nA at ff, 85 C and 0.9 nA at tt. The rest is the loads' own off current into M8.
-- **The input stage's noise at ss, 85 C stays at 21.3 nV/rtHz against 20.** In power at the
-  pins R_in takes 87 nV^2, M1 and M2 160, their degeneration 94, M5 57 and the OTAs 45. Each
-  degenerated device approaches 4kT/Rs, and Rs is held at 1 kOhm by M1's room between VA's low
-  of 0.725 V and S1 at 0.19 V. Attempts: OTAs at twice the current, 22.5 to 21.4 (kept, 0.61 mW
-  more at tt); 1.2 kOhm of degeneration, 21.8 with M1 at 56 mV of room at ff; the same with M1
-  and M2 at W=72, 22.1; M1 and M2 at W=24, 21.1 with 39 mV at ff; M5 and MB3 at L=6, 21.05 but
-  HD3 -58.2 dBc at ss and M5 at 30 mV at ss, 85 C. With 10.5 for cell 1 and 5 for the rest the
-  macro would read about 24.3.
-
 ## Output stage
 
 - **Servo mirror starved in FAST.** MM1 and MM2 (W=1, L=4) could not carry the fast tail, so the
@@ -182,6 +145,50 @@ Figures are from `benches/blocks/input_stage.sp` through `signoff sim` (schemati
   degeneration took M1 and M2 from 7.8 to 4.9 nV/rtHz each at tt. Degenerating M5, doubling the
   series gates and a larger tail together gave 21.0 at the cost of HD3 and common-mode current and
   were not kept.
+
+## Input stage, third revision
+
+M1 and M2 are at L=2, the OTAs run at twice the current with L=0.35 pairs, a capacitor from each
+gate to the M2 pair's tail carries the common-mode charge, and the flatness capacitor is sized
+for the output stage's tap-to-load pole. Figures are from `benches/blocks/input_stage.sp` through
+`signoff sim` (schematic).
+
+- **The input loop had too little gain at 15 MHz for -60 dBc.** With M1 and M2 at L=4 their
+  3.3 pF of gate held the crossover near 60 MHz and the loop gain at 15 MHz near 4.7. The forced
+  nodes then carried the gate's third harmonic: VA - VB alone read -53 dBc at ss, the output
+  -51.4 dBc. M1 and M2 at L=2, W=36 quarter the gate. With the capacitors below the gain at
+  15 MHz is 9.3 at tt and HD3 is -63.1, -60.3 and -60.5 dBc at tt, ss and ff (-56.2 at ss, 85 C).
+  Flicker stays at 0.4 % of their noise at 5 MHz. Tried at L=4 without gain: a tail of 5 x IBIAS
+  (gain 6.2, margin 42 degrees) and a 0.65 pF gate capacitor (gain 5.9, margin 37 degrees).
+- **The faster gates put the common-mode step into cell 1.** A step at the pins moves G1 and
+  with it S2, whose capacitance (mostly MT2's drain) charged through M2: 0.35 uA peak at tt for
+  10 mV in 1 ns, 0.76 uA once the gate capacitor was cut. A 1.4 pF capacitor from each gate to S2
+  supplies that charge from the OTA instead, for 0.18, 0.19 and 0.16 uA at tt, ss and ff. It
+  costs a third of the loop gain at 15 MHz. Tried and dropped: the gate capacitors returned to S2
+  (common-mode margin -3.5 degrees), the gate-to-tail capacitors behind the 1 kOhm (1.7 uA), 0.4 pF from the pins
+  to the forced nodes (0.28 uA, 7 degrees less margin), capacitors from the pins to the OTA tails
+  (0.35 uA), MT2 at L=0.5 (0.22 uA, but M2's current fell to 64 uA).
+- **The flatness zero was sized for a 102 MHz pole.** The output stage's tap-to-load pole is
+  49, 41 and 58 MHz at tt, ss and ff, 0.38, 0.53 and 0.27 dB of droop from 2 to 15 MHz, while
+  0.17 pF in series with R_z = R_in gave a rise of 0.23 dB. CF is now 0.35 pF (13 x 13 um): the
+  stage rises 0.41, 0.57 and 0.29 dB, so the chain keeps +0.03, +0.04 and +0.02 dB before the
+  cells' poles near 200 MHz take about 0.06 dB. The series network lowers the crossover and
+  leaves the margin unchanged (49.0, 48.7, 47.0 degrees, 46.7 at worst over six mismatch draws
+  at ff).
+- **Shorter OTA pairs starved the tail at ss.** M3 and M4 at L=0.35, W=168 (to lighten the
+  forced nodes) left the tail 47 mV. At W=240 they keep 60 mV.
+- **The input stage drew 187 nA in power-down at ff, 85 C.** The OTA loads (pfet_01v8_lvt,
+  W=32) leaked 52 nA each into G1 and its pull-down, and the FAST inverter's pfet_01v8 at L=0.15
+  leaked 44 nA. A pfet_01v8 now ties each OTA's diode node to AVDD in PD and MF1 is L=0.5, for
+  109 nA at ff, 85 C and 0.9 nA at tt. The rest is the loads' own off current into M8.
+- **The input stage's noise at ss, 85 C stays at 21.3 nV/rtHz against 20.** In power at the
+  pins R_in takes 87 nV^2, M1 and M2 160, their degeneration 94, M5 57 and the OTAs 45. Each
+  degenerated device approaches 4kT/Rs, and Rs is held at 1 kOhm by M1's room between VA's low
+  of 0.725 V and S1 at 0.19 V. Attempts: OTAs at twice the current, 22.5 to 21.4 (kept, 0.61 mW
+  more at tt); 1.2 kOhm of degeneration, 21.8 with M1 at 56 mV of room at ff; the same with M1
+  and M2 at W=72, 22.1; M1 and M2 at W=24, 21.1 with 39 mV at ff; M5 and MB3 at L=6, 21.05 but
+  HD3 -58.2 dBc at ss and M5 at 30 mV at ss, 85 C. With 10.5 for cell 1 and 5 for the rest the
+  macro would read about 24.3.
 
 ## Benches
 
