@@ -47,11 +47,15 @@ foreach code 0 40
   echo "vocm_mv_code$code = $&vocm_mv"
 
   * INTER-CELL DIODES
-  * Each diode's cascode carries exactly the diode current.
+  * Each diode's cascode carries exactly the diode current; cell 2's is an NMOS.
   foreach cell 1 2 3
     foreach side p n
-      set diode = xg{$cell}.xmci{$side}
-      let idiode = 1e6*abs(@m.xdut.{$diode}.msky130_fd_pr__pfet_01v8_lvt[id])
+      set diode = xg{$cell}.xmcd{$side}
+      if $cell = 2
+        let idiode = 1e6*abs(@m.xdut.{$diode}.msky130_fd_pr__nfet_01v8[id])
+      else
+        let idiode = 1e6*abs(@m.xdut.{$diode}.msky130_fd_pr__pfet_01v8_lvt[id])
+      end
       let err = 100*(idiode/105 - 1)
       let before = $diode_worst
       if abs(err) > abs(before)

@@ -77,25 +77,32 @@ def mos_key(device):
 
 # DEVICE CELLS
 # Magic's generators draw every transistor, so the kit's own rules shape each device. Gate
-# contacts are on top only, which leaves the source and drain strips free to run down.
-def generate_devices(keys, folder):
-    script = ["load devices -silent"]
-    for index, (model, width, length, fingers) in enumerate(keys):
-        script.append(f"box {index * 40}um 0um {index * 40}um 0um")
-        if model.startswith("cap_mim"):
-            script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length}")
-        elif model.startswith("res_"):
-            script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} guard 0")
-        else:
-            script.append(f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length} nf {fingers} "
-                          f"guard 0 topc 1 botc 0 full_metal 1")
-    script += ["select top cell", f"gds write {folder}/devices.gds", "quit -noprompt"]
-    (folder / "devices.tcl").write_text("\n".join(script) + "\n")
+# contacts are on top only, which leaves the source and drain strips free to run down. Each
+# device is generated in a Magic run of its own: in one long run a later generator call drew a
+# two-finger device with poly notches inside its diffusion, which Magic's own DRC refused.
+def generate_device(key, index, folder):
+    model, width, length, fingers = key
+    call = f"magic::gencell sky130::sky130_fd_pr__{model} D{index} w {width} l {length}"
+    if model.startswith("res_"):
+        call += " guard 0"
+    elif not model.startswith("cap_mim"):
+        call += f" nf {fingers} guard 0 topc 1 botc 0 full_metal 1"
+    name = f"device{index}"
+    script = [f"load {name} -silent", "box 0um 0um 0um 0um", call, "select top cell",
+              f"gds write {folder}/{name}.gds", "quit -noprompt"]
+    (folder / f"{name}.tcl").write_text("\n".join(script) + "\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "libs.tech/magic/sky130A.magicrc"),
-                             str(folder / "devices.tcl")], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "devices.log").write_text(result.stdout + result.stderr)
-    if not (folder / "devices.gds").is_file():
-        raise SystemExit(f"draw_cells.py: Magic wrote no devices, see {folder}/devices.log")
+                             str(folder / f"{name}.tcl")], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    path = folder / f"{name}.gds"
+    if not path.is_file():
+        raise SystemExit(f"draw_cells.py: Magic wrote no {name}, see {folder}/{name}.log")
+    library = db.Layout()
+    library.read(str(path))
+    children = [instance.cell_index for instance in library.cell(name).each_inst()]
+    if len(children) != 1:
+        raise SystemExit(f"draw_cells.py: {path} holds {len(children)} devices, not one")
+    return library, library.cell(children[0])
 
 
 def shapes(layout, cell, layer):
@@ -248,21 +255,14 @@ def draw(cell, folder):
     placed = [name for row in rows for name in row["devices"]]
 
     keys = sorted({mos_key(devices[name]) for name in placed})
-    generate_devices(keys, folder)
-    library = db.Layout()
-    library.read(str(folder / "devices.gds"))
-    holder = library.cell("devices")
-    variant = {}
-    for instance in holder.each_inst():
-        variant[keys[round(instance.trans.disp.x / 40000)]] = instance.cell_index
-
     layout = db.Layout()
-    layout.dbu = library.dbu
+    layout.dbu = 0.001
     top = layout.create_cell(cell)
     mapping = {}
-    for key, index in variant.items():
-        target = layout.create_cell(library.cell(index).name)
-        target.copy_tree(library.cell(index))
+    for index, key in enumerate(keys):
+        library, device = generate_device(key, index, folder)
+        target = layout.create_cell(device.name)
+        target.copy_tree(device)
         mapping[key] = target
     sheet = Sheet(layout, top)
 

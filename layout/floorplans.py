@@ -17,16 +17,16 @@ def mirrored(sequence):
     return [f"{name}/a" for name in sequence] + [f"{name}/b" for name in reversed(sequence)]
 
 
-def cell_plan(supply, ground, unit, cascode, bank, bank_cascode, unit_model, bank_model, level_rails):
-    """A cell with its units in `supply`'s row and its bank in `ground`'s."""
+def cell_plan(unit_rail, bank_rail, unit, cascode, bank, bank_cascode, unit_model, bank_model, level_rails=()):
+    """A cell with its units in `unit_rail`'s rows and its bank in `bank_rail`'s."""
     return {
-        "supply": supply,
+        "supply": "AVDD",
         "rows": [
-            {"rail": ground, "devices": [f"DUMMY:{bank_model}:{bank[0]}"] + mirrored(bank)
+            {"rail": bank_rail, "devices": [f"DUMMY:{bank_model}:{bank[0]}"] + mirrored(bank)
              + [f"DUMMY:{bank_model}:{bank[0]}"]},
-            {"rail": ground, "devices": bank_cascode},
-            {"rail": supply, "devices": cascode},
-            {"rail": supply, "devices": [f"DUMMY:{unit_model}:{unit[0]}"] + mirrored(unit)
+            {"rail": bank_rail, "devices": bank_cascode},
+            {"rail": unit_rail, "devices": cascode},
+            {"rail": unit_rail, "devices": [f"DUMMY:{unit_model}:{unit[0]}"] + mirrored(unit)
              + [f"DUMMY:{unit_model}:{unit[0]}"]},
             {"fill": "pmos", "rail": "AVDD"},
             *({"fill": "pmos", "rail": rail} for rail in level_rails),
@@ -37,12 +37,16 @@ def cell_plan(supply, ground, unit, cascode, bank, bank_cascode, unit_model, ban
     }
 
 
+UNITS = ["XMDP", "XMUN[0]", "XMUP[1]", "XMUN[2]", "XMUP[3]", "XMDN", "XMUP[0]", "XMUN[1]", "XMUP[2]", "XMUN[3]"]
+CASCODES = ["XMCDP", "XMC0N", "XMC1P", "XMC2N[0]", "XMC2P[1]", "XMCDN", "XMC0P", "XMC1N", "XMC2P[0]", "XMC2N[1]"]
+BANK = ["XMBP[0]", "XMBN[0]", "XMBP[1]", "XMBN[1]", "XMBP[2]", "XMBN[2]"]
+BANK_CASCODES = ["XMBC1P", "XMBC1N", "XMBC2P[0]", "XMBC2N[0]", "XMBC2P[1]", "XMBC2N[1]"]
+
 FLOORPLANS = {
     "vga_gain_cell_p": cell_plan(
-        "AVDD", "AVSS",
-        unit=["XMDP", "XMUN[0]", "XMUP[1]", "XMUN[2]", "XMUP[3]", "XMDN", "XMUP[0]", "XMUN[1]", "XMUP[2]", "XMUN[3]"],
-        cascode=["XMCDP", "XMC0N", "XMC1P", "XMC2N[0]", "XMC2P[1]", "XMCDN", "XMC0P", "XMC1N", "XMC2P[0]", "XMC2N[1]"],
-        bank=["XMBP[0]", "XMBN[0]", "XMBP[1]", "XMBN[1]", "XMBP[2]", "XMBN[2]", "XMRU"],
-        bank_cascode=["XMBC1P", "XMBC1N", "XMBC2P[0]", "XMBC2N[0]", "XMBC2P[1]", "XMBC2N[1]", "XMRC"],
-        unit_model="pfet_01v8_lvt", bank_model="nfet_01v8", level_rails=[]),
+        "AVDD", "AVSS", UNITS, CASCODES, BANK + ["XMRU"], BANK_CASCODES + ["XMRC"],
+        unit_model="pfet_01v8_lvt", bank_model="nfet_01v8"),
+    "vga_gain_cell_n": cell_plan(
+        "AVSS", "AVDD", UNITS, CASCODES, BANK, BANK_CASCODES,
+        unit_model="nfet_01v8", bank_model="pfet_01v8_lvt"),
 }
