@@ -5,7 +5,6 @@ dulcet-echo operating point at codes 0 and 40, inter-cell diode and output load 
 .include ../build/xschem/vga_gain_cell_p.spice
 .include ../build/xschem/vga_gain_cell_n.spice
 .include ../build/xschem/vga_output.spice
-.include ../spice/dulcet_echo.spice
 .param vdd=1.8 code=0
 
 * SUPPLY AND REFERENCE
@@ -25,8 +24,35 @@ rlnan lcm vinn 100
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
-xdut vinp vinn voutp voutn vref en enb clamp fast settle c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
-+ tap0 tap1 tap2 tap3 tap4 tap5 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
+* CHAIN WITH CURRENT METERS
+* The leaves are joined here as in dulcet_echo_core, with a meter in front of each cell's diode
+* input, because the drawn cells are simulated as extracted and their devices are renumbered.
+* The meters read what enters the cell at INP and INN, which is its diode's current.
+xbias avdd 0 vref en enb ib_in ib_g1 ib_g2 ib_g3 ib_out vga_bias
+xin avdd 0 vinp vinn i0p i0n ib_in fast en enb vga_input
+vm1p i0p m1p 0
+vm1n i0n m1n 0
+xg1 avdd 0 m1p m1n i1p i1n ib_g1 c1_0 c1_1 settle enb en enb vga_gain_cell_p
+vm2p m2p i1p 0
+vm2n m2n i1n 0
+xg2 avdd 0 m2p m2n i2p i2n ib_g2 c2_0 c2_1 settle enb en enb vga_gain_cell_n
+vm3p i2p m3p 0
+vm3n i2n m3n 0
+xg3 avdd 0 m3p m3n i3p i3n ib_g3 c3_0 c3_1 settle avdd en enb vga_gain_cell_p
+xout avdd 0 i3p i3n voutp voutn ib_out tap0 tap1 tap2 tap3 tap4 tap5 clamp fast en enb vga_output
+cw0p i0p 0 20f
+cw0n i0n 0 20f
+cw1p i1p 0 15f
+cw1n i1n 0 15f
+cw2p i2p 0 15f
+cw2n i2n 0 15f
+cw3p i3p 0 20f
+cw3n i3n 0 20f
+cwib_in ib_in 0 20f
+cwib_g1 ib_g1 0 20f
+cwib_g2 ib_g2 0 20f
+cwib_g3 ib_g3 0 20f
+cwib_out ib_out 0 20f
 
 .control
 set num_threads=1
@@ -47,15 +73,9 @@ foreach code 0 40
   echo "vocm_mv_code$code = $&vocm_mv"
 
   * INTER-CELL DIODES
-  * Each diode's cascode carries exactly the diode current; cell 2's is an NMOS.
   foreach cell 1 2 3
     foreach side p n
-      set diode = xg{$cell}.xmcd{$side}
-      if $cell = 2
-        let idiode = 1e6*abs(@m.xdut.{$diode}.msky130_fd_pr__nfet_01v8[id])
-      else
-        let idiode = 1e6*abs(@m.xdut.{$diode}.msky130_fd_pr__pfet_01v8_lvt[id])
-      end
+      let idiode = 1e6*abs(i(vm{$cell}{$side}))
       let err = 100*(idiode/105 - 1)
       let before = $diode_worst
       if abs(err) > abs(before)
@@ -67,8 +87,8 @@ foreach code 0 40
 
   * OUTPUT LOADS
   * Each load is eight units mirrored from the cascoded reference MDP or MDN of its side.
-  let iload_p = 8e6*abs(@m.xdut.xout.xmdp.msky130_fd_pr__nfet_01v8[id])
-  let iload_n = 8e6*abs(@m.xdut.xout.xmdn.msky130_fd_pr__nfet_01v8[id])
+  let iload_p = 8e6*abs(@m.xout.xmdp.msky130_fd_pr__nfet_01v8[id])
+  let iload_n = 8e6*abs(@m.xout.xmdn.msky130_fd_pr__nfet_01v8[id])
   echo "iload_ua_p_code$code = $&iload_p"
   echo "iload_ua_n_code$code = $&iload_n"
   destroy all
