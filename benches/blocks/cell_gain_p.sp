@@ -87,7 +87,7 @@ foreach a 1 2 4
   reset
   ac lin 1 10meg 10meg
   let gdb = db((i(vsop) - i(vson))/(i(vsip) - i(vsin)))
-  let g10 = gdb[0]
+  let g10 = gdb
   let err = abs(g10 - 20*log10($a))
   if err > worst_err
     let worst_err = err

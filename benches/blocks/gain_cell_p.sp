@@ -33,8 +33,8 @@ XQB1 IBIAS BR AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.
 * noise figure is the cell's own). derr adds an upstream DC error to both sides.
 IINP SP 0 dc {idc} ac 1 sin({idc} {mod*idc} 5meg {tsig})
 IINN SN 0 dc {idc} ac 1 180 sin({idc} {-mod*idc} 5meg {tsig})
-IERP SP 0 pwl(0 0 200n 0 202n {derr})
-IERN SN 0 pwl(0 0 200n 0 202n {derr})
+IERP SP 0 pwl(0 0 250n 0 252n {derr})
+IERN SN 0 pwl(0 0 250n 0 252n {derr})
 VRS RS 0 1.0
 RSP SP RS 300k noisy=0
 RSN SN RS 300k noisy=0
@@ -175,7 +175,7 @@ echo "gain_err_db = $&worst_err"
 echo "hd3_dbc = $&worst_hd3"
 
 * DC LOOP, A = 1
-* PD until 20 ns, SETTLE high to 460 ns, 10 uA of upstream DC error at 200 ns.
+* PD until 20 ns, SETTLE high to 460 ns as after a wake-up, 10 uA of upstream DC error at 250 ns.
 alterparam d0 = 0
 alterparam d1 = 0
 alterparam mod = 0
@@ -186,12 +186,12 @@ alterparam sethi = 1
 reset
 tran 0.1n 1000n
 let il = i(vsop)
-meas tran ipre find il at=195n
-meas tran ifin find il at=450n
+meas tran ipre find il at=245n
+meas tran ifin find il at=455n
 let dev = abs(il - ifin)
-meas tran tset when dev=0.5u cross=last from=202n to=450n
+meas tran tset when dev=0.5u cross=last from=252n to=455n
 meas tran ilate find il at=1000n
-let settle_ns = (tset - 200n)*1e9
+let settle_ns = (tset - 250n)*1e9
 let shift_pct = abs(ilate - ipre)/105u*100
 let diode_err_pct = abs(ilate - 105u)/105u*100
 let ipre_ua = ipre*1e6
