@@ -46,7 +46,7 @@ VSIN INN SN 0
 XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE TRST EN ENB vga_gain_cell_p
 
 * NEXT STAGE: NMOS CELL DIODE INPUT
-* Diode and cascode as in the NMOS cell, with its four unit gates on the node.
+* Diode and cascode equal to the replica inside the cell, with four unit gates on the node.
 VSOP OUTP LP 0
 VSON OUTN LN 0
 IVB AVDDB VBL 10u
