@@ -84,6 +84,112 @@ probe with current meters between the leaves for the gain and HD3 notes.
 - **CMFB out of range at ss and ff before the cells returned their own DC.** Cell 3's net sink
   was 243 uA at ss and 2.7 uA at ff against 105 uA, outside the CMFB's 40 to 200 uA.
 
+## Output stage, second revision
+
+The second revision has NMOS cascoded loads, a CMFB on the string centre against a switched VOCM
+divider, and an offset servo with a slow and a FAST pair on one integrator. Figures are from its
+block bench (`benches/blocks/output_stage.sp` through `signoff sim`, schematic).
+
+- **Loads in triode on the first run.** The cascode gate came out at 0.87 V from a 1/2 bias
+  diode, which left the load drains at 0.07 V. The load and cascode widths were doubled and the
+  bias diode became 0.5/2, which puts the cascode gate at 1.0 V and the load drains at 0.22 V.
+- **Servo offset of 17 mV at the string ends in slow mode.** One OTA ran its mirror at about
+  35 nA while its reference copied the FAST current, so the pair and mirror in weak inversion saw
+  unequal drain voltages. The servo now has a slow and a FAST pair on one integrator, each at the
+  reference's current density; the offset is under 2 mV.
+- **FAST corner too low.** It was 2.4 MHz, then 4.06 MHz at ss, and 4.7 mV stayed at ff with a
+  20 uA error because a FAST pair of L=0.5 gave an OTA gain of only 17. A 16 uA tail, a 16/1
+  pair, 48/1 mirrors and a 2 pF integrator give 4.8 MHz at ss and 0.5 to 2.3 mV left in FAST.
+- **HD3 of -39 dBc at ss from the tap switches.** A regular-Vt nfet 2/0.15 with an lvt pfet
+  4/0.35 had almost no overdrive at VOCM at -20 C and 1.71 V, so the switch resistance swung with
+  the signal into 0.5 pF; the string ends alone read -94 dBc. Low-Vt switches (nfet 6/0.15, pfet
+  16/0.35, each PMOS well on its tap) give -70 dBc.
+- **Output drifted 50 mV within 500 ns after FAST fell.** The FAST mirror gate and tail decayed
+  slowly and the dying pair kept discharging the integrator; pulling them down hard still left
+  20 mV of channel charge. A switch now disconnects the FAST pair from the integrator first, which
+  leaves 0.2 to 0.4 mV.
+- **Static headroom of -9 mV at ss on the trim tail.** The trim node sat at 1.39 V with the
+  integrator at 0.64 V. A 16/1 trim pair, a lower-density reference and an 8/1 CMFB pair give
+  65 mV at the worst corner.
+- **The tap-to-load pole is about half the plan's ideal figure.** At tap 5 it is 49 MHz at tt,
+  41 MHz at ss and 58 MHz at ff. Removing items one at a time at ss: the off tap switches on the
+  port take about 15 %, cell 3's output stacks at A = 4 about 10 to 17 %, the string's own
+  capacitance about 5 % and the servo's sense gates about 4 %. Smaller switches barely move the
+  pole and cost 4 to 10 dB of HD3, so the zero across R_in is sized to this pole instead, about
+  0.8 pF rather than the plan's 0.4 pF.
+
+## Input stage, second revision
+
+The M2 copies run as a pair with its own tail, M1 and M2 have 1 kOhm of source degeneration,
+the common-mode capacitors return to the input pins, and the triode gates are bootstrapped.
+Figures are from `benches/blocks/input_stage.sp` through `signoff sim` (schematic).
+
+- **Common-mode step current reached cell 1.** The common-mode capacitors and about 5 uA of
+  triode gate charge flowed through M1, and the M2 pair passed whatever charged the capacitance at
+  its common source. With the capacitors returned to the input pins and the triode gates
+  bootstrapped, the peak for a 10 mV, 1 ns step fell from 1.2 to 1.6 uA to 0.10 to 0.20 uA,
+  against 0.25 uA that maps to 50 mV at the output at code 40.
+- **The loop-gain probe no longer held.** With the common-mode capacitors on the pins, a drive at
+  the pins reaches the forced nodes outside the loop, and the old ratio read 121 degrees for the
+  common-mode loop. `loop_vi` now opens the loop at the forced nodes.
+- **Headroom at ss and ff.** The OTA tail had 47 mV at ss and M1 43 mV at ff, 1.89 V. A wider
+  pair and wider M1 and M2 give 62 mV or more at every corner.
+- **HD3 of -52 to -55 dBc against -60.** The loop gain at 15 MHz is only 4 to 5, because poles
+  near 100 MHz (the 3.3 pF of M1 and M2 gates, the flatness network, the mirror pole) hold the
+  crossover near 65 MHz at 45 degrees. At ss a copy error from M1 to M2 adds about -57 dBc, of
+  which 2.5 dB comes from the swing at cell 1's diode. Degeneration, L=8, a wider M1 and a larger
+  tail did not gain.
+- **The stage's noise is 22.1 nV/rtHz at ss, 85 C, against about 18.** In the kit's models
+  nfet_01v8_lvt shows a thermal noise factor of 1.5 to 1.7 and pfet_01v8_lvt 0.8, against the 2/3
+  that the plan's table assumes, so the table's conditions cannot give its figures. The
+  degeneration took M1 and M2 from 7.8 to 4.9 nV/rtHz each at tt. Degenerating M5, doubling the
+  series gates and a larger tail together gave 21.0 at the cost of HD3 and common-mode current and
+  were not kept.
+
+## Input stage, third revision
+
+M1 and M2 are at L=2, the OTAs run at twice the current with L=0.35 pairs, a capacitor from each
+gate to the M2 pair's tail carries the common-mode charge, and the flatness capacitor is sized
+for the output stage's tap-to-load pole. Figures are from `benches/blocks/input_stage.sp` through
+`signoff sim` (schematic).
+
+- **The input loop had too little gain at 15 MHz for -60 dBc.** With M1 and M2 at L=4 their
+  3.3 pF of gate held the crossover near 60 MHz and the loop gain at 15 MHz near 4.7. The forced
+  nodes then carried the gate's third harmonic: VA - VB alone read -53 dBc at ss, the output
+  -51.4 dBc. M1 and M2 at L=2, W=36 quarter the gate. With the capacitors below the gain at
+  15 MHz is 9.3 at tt and HD3 is -63.1, -60.3 and -60.5 dBc at tt, ss and ff (-56.2 at ss, 85 C).
+  Flicker stays at 0.4 % of their noise at 5 MHz. Tried at L=4 without gain: a tail of 5 x IBIAS
+  (gain 6.2, margin 42 degrees) and a 0.65 pF gate capacitor (gain 5.9, margin 37 degrees).
+- **The faster gates put the common-mode step into cell 1.** A step at the pins moves G1 and
+  with it S2, whose capacitance (mostly MT2's drain) charged through M2: 0.35 uA peak at tt for
+  10 mV in 1 ns, 0.76 uA once the gate capacitor was cut. A 1.4 pF capacitor from each gate to S2
+  supplies that charge from the OTA instead, for 0.18, 0.19 and 0.16 uA at tt, ss and ff. It
+  costs a third of the loop gain at 15 MHz. Tried and dropped: the gate capacitors returned to S2
+  (common-mode margin -3.5 degrees), the gate-to-tail capacitors behind the 1 kOhm (1.7 uA), 0.4 pF from the pins
+  to the forced nodes (0.28 uA, 7 degrees less margin), capacitors from the pins to the OTA tails
+  (0.35 uA), MT2 at L=0.5 (0.22 uA, but M2's current fell to 64 uA).
+- **The flatness zero was sized for a 102 MHz pole.** The output stage's tap-to-load pole is
+  49, 41 and 58 MHz at tt, ss and ff, 0.38, 0.53 and 0.27 dB of droop from 2 to 15 MHz, while
+  0.17 pF in series with R_z = R_in gave a rise of 0.23 dB. CF is now 0.35 pF (13 x 13 um): the
+  stage rises 0.41, 0.57 and 0.29 dB, so the chain keeps +0.03, +0.04 and +0.02 dB before the
+  cells' poles near 200 MHz take about 0.06 dB. The series network lowers the crossover and
+  leaves the margin unchanged (49.0, 48.7, 47.0 degrees, 46.7 at worst over six mismatch draws
+  at ff).
+- **Shorter OTA pairs starved the tail at ss.** M3 and M4 at L=0.35, W=168 (to lighten the
+  forced nodes) left the tail 47 mV. At W=240 they keep 60 mV.
+- **The input stage drew 187 nA in power-down at ff, 85 C.** The OTA loads (pfet_01v8_lvt,
+  W=32) leaked 52 nA each into G1 and its pull-down, and the FAST inverter's pfet_01v8 at L=0.15
+  leaked 44 nA. A pfet_01v8 now ties each OTA's diode node to AVDD in PD and MF1 is L=0.5, for
+  109 nA at ff, 85 C and 0.9 nA at tt. The rest is the loads' own off current into M8.
+- **The input stage's noise at ss, 85 C stays at 21.3 nV/rtHz against 20.** In power at the
+  pins R_in takes 87 nV^2, M1 and M2 160, their degeneration 94, M5 57 and the OTAs 45. Each
+  degenerated device approaches 4kT/Rs, and Rs is held at 1 kOhm by M1's room between VA's low
+  of 0.725 V and S1 at 0.19 V. Attempts: OTAs at twice the current, 22.5 to 21.4 (kept, 0.61 mW
+  more at tt); 1.2 kOhm of degeneration, 21.8 with M1 at 56 mV of room at ff; the same with M1
+  and M2 at W=72, 22.1; M1 and M2 at W=24, 21.1 with 39 mV at ff; M5 and MB3 at L=6, 21.05 but
+  HD3 -58.2 dBc at ss and M5 at 30 mV at ss, 85 C. With 10.5 for cell 1 and 5 for the rest the
+  macro would read about 24.3.
+
 ## Benches
 
 - **Control-language values vanished between analyses.** A vector made by `let` belongs to the
