@@ -190,6 +190,57 @@ for the output stage's tap-to-load pole. Figures are from `benches/blocks/input_
   HD3 -58.2 dBc at ss and M5 at 30 mV at ss, 85 C. With 10.5 for cell 1 and 5 for the rest the
   macro would read about 24.3.
 
+## PMOS gain cell, first cut
+
+Figures are from `benches/blocks/gain_cell_p.sp` through `signoff sim` (schematic), with a copy
+of the next stage's diode and cascode as the load.
+
+- **The PMOS level shifter put a threshold into the cascode bias.** At ss the shift was too large,
+  VCGP fell near 0.15 V, its sink entered triode and the output cascode had -44 mV of margin at
+  161 uA; at ff the shift was too small. A res_high_po shift of about 29 kOhm at 10 uA (0.28 V)
+  follows the bias resistor instead.
+- **HD3 at A = 1 is set by the nonlinear gate charge at INP.** The diode current alone read
+  -58.8 dBc at ff. Switching the unused units' gates off INP gained about 2 dB and units of
+  L=0.45 gained the rest at tt and ss; ff stays 0.3 dB short.
+- **The slow loop amplifier had a 4 mV systematic offset.** Its pair and load drains sat at
+  unequal Vds at nA currents, which put the next diode 4.3 % high. A cascoded, wide load brings the
+  offset under 1.3 mV. Its random offset is large: a 1/4 pair gave one sample at 91.3 uA, and a 4/4
+  pair halves that at the cost of 0.3 dB of HD3 at ff.
+- **The fast loop has a loop gain of only about 10.** A 60 uA tail lowered it further and left a
+  2.7 % error; 30 uA with a trim device of W=12 settles in 53 ns at ss and leaves about 2 % at ss
+  and ff.
+- **The cascoded diode does not fit inside its own Vsg at ff.** At 168 uA, Vsg less the diode's
+  and the cascode's Vdsat is about 20 mV, so the diode and unit 0 run in triode (-208 mV of margin).
+  Units of L=1 gave 0.3 V of room but HD3 fell to -50 to -56 dBc.
+- **The gain falls with A.** The four cascoded lvt units, about 170 kOhm each, shunt the next
+  diode's 1/gm: 0.28 dB low at A = 4 at tt.
+- **Cell 1's noise misses its line.** At A = 4, ss, 85 C it is 15.2 nV/rtHz against 10.5: the
+  NMOS bank units give 46 % (nfet_01v8 flicker), the diode 32 %.
+
+## NMOS gain cell, first cut
+
+Figures are from `benches/blocks/gain_cell_n.sp` through `signoff sim` (schematic), with a
+stand-in of cell 1's output stack in front and a PMOS cell as the load.
+
+- **The bank copied the replica at the wrong Vsd.** At A = 4 the bank ran at 113 uA with the trim
+  fully off, because its units sat at 0.39 V and the replica at 0.32 V with the poor output
+  resistance of L=0.45. The bank is now biased by its own cascoded third-size copy at 35 uA.
+- **The trim was held off at ff, 85 C.** The slow amplifier's tail of a few nA lost to leakage
+  through the lvt FAST switch, and the next diode carried 115.6 uA. A tail of about 100 nA and a
+  FAST switch PMOS of L=1 cut the loop offset there from -4.2 to -1.6 mV. A 500 nA tail starved
+  the pair at ss, where the cascoded load stacks two Vsg.
+- **The bank beside the next diode cost 0.25 to 0.55 dB at A = 4.** The bank stack has at most
+  0.52 V there, its lvt units sat in triode, and the next diode's gm is only 0.46 mS at its low
+  peak. pfet_01v8 cascodes of 90/1 on a tracking bias and 180/1 units bring each stack to about
+  0.5 uS; the gain error is 0.08 to 0.11 dB.
+- **The level-shift resistor made a pole near 19 MHz with the cascode gates.** A 0.8 pF MIM across
+  each shift removes it, at the cost of the input pole at A = 4, now 163 to 183 MHz.
+- **HD3 is set by the capacitance on OUTP.** 100 fF more moved HD3 at A = 1 by 2 dB, and with OUTP
+  held ideal the cell reads -66 dBc. A smaller fast-loop pair gained about 1 dB; the cell reads
+  -57.3 to -59.0 dBc at its worst setting.
+- **Diode headroom at ff is 25 mV at 168 uA.** The low-resistance corner shrinks the 0.28 V shift;
+  a longer shift resistor starved the output cascodes at ss.
+
 ## Benches
 
 - **Control-language values vanished between analyses.** A vector made by `let` belongs to the
