@@ -270,5 +270,28 @@ echo "iload_after_ua = $&ilate_ua"
 echo "settle_ns = $&settle_ns"
 echo "dc_shift_pct = $&shift_pct"
 echo "diode_err_pct = $&diode_err_pct"
+* DC LOOP, A = 4
+* 3.5 uA per side upstream is 14 uA at the next diode, the three-sigma mismatch of the bank and
+* the four output units. Both signs, so the trim must reach either end of its range.
+alterparam d0 = 1
+alterparam d1 = 1
+let worst_hold = 0
+foreach e 3.5u -3.5u
+  alterparam derr = $e
+  reset
+  tran 0.1n 1000n
+  let il = i(vsop)
+  meas tran iset find il at=455n
+  meas tran ilate find il at=1000n
+  let iset_ua = iset*1e6
+  echo "error $e: next diode $&iset_ua uA before SETTLE falls"
+  let hold = abs(ilate - 105u)/105u*100
+  let ilate_ua = ilate*1e6
+  echo "error $e: next diode $&ilate_ua uA"
+  if hold > worst_hold
+    let worst_hold = hold
+  end
+end
+echo "diode_err_a4_pct = $&worst_hold"
 .endc
 .end
