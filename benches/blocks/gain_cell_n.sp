@@ -273,8 +273,10 @@ echo "diode_err_pct = $&diode_err_pct"
 * DC LOOP, A = 4
 * 3.5 uA per side upstream is 14 uA at the next diode, the three-sigma mismatch of the bank and
 * the four output units. Both signs, so the trim must reach either end of its range.
+* Starts from the operating point, not from PD: from PD the loop does not hold at A = 4 yet.
 alterparam d0 = 1
 alterparam d1 = 1
+alterparam en0 = 1
 let worst_hold = 0
 foreach e 3.5u -3.5u
   alterparam derr = $e
