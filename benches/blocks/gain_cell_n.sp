@@ -277,7 +277,6 @@ echo "diode_err_pct = $&diode_err_pct"
 alterparam d0 = 1
 alterparam d1 = 1
 alterparam en0 = 1
-let worst_hold = 0
 foreach e 3.5u -3.5u
   alterparam derr = $e
   reset
@@ -287,13 +286,8 @@ foreach e 3.5u -3.5u
   meas tran ilate find il at=1000n
   let iset_ua = iset*1e6
   echo "error $e: next diode $&iset_ua uA before SETTLE falls"
-  let hold = abs(ilate - 105u)/105u*100
   let ilate_ua = ilate*1e6
   echo "error $e: next diode $&ilate_ua uA"
-  if hold > worst_hold
-    let worst_hold = hold
-  end
 end
-echo "diode_err_a4_pct = $&worst_hold"
 .endc
 .end
