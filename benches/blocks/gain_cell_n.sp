@@ -273,7 +273,8 @@ echo "diode_err_pct = $&diode_err_pct"
 * DC LOOP, A = 4
 * 3.5 uA per side upstream is 14 uA at the next diode, the three-sigma mismatch of the bank and
 * the four output units. Both signs, so the trim must reach either end of its range.
-* Starts from the operating point, not from PD: from PD the loop does not hold at A = 4 yet.
+* Starts from the operating point, because from PD at A = 4 the next diode is cut off while
+* the bank comes up, and the loop then latches with the trim off.
 alterparam d0 = 1
 alterparam d1 = 1
 alterparam en0 = 1
