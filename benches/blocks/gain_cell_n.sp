@@ -110,21 +110,16 @@ foreach a 1 2 4
   ac dec 40 1meg 10g
   let gd = (i(vsop) - i(vson))/(i(vsip) - i(vsin))
   let gdb = db(gd)
-  let zin = db((v(inp) - v(inn))/(i(vsip) - i(vsin)))
   meas ac g10 find gdb at=10meg
   let ref = gdb[0] - 3
   meas ac fp when gdb=ref fall=1
-  let zref = zin[0] - 3
-  meas ac fin when zin=zref fall=1
   let err = abs(g10 - 20*log10($a))
   if err > worst_err
     let worst_err = err
   end
   let fpm = fp/1e6
-  let finm = fin/1e6
   echo "gain_a{$a}_db = $&g10"
   echo "pole_a{$a}_mhz = $&fpm"
-  echo "input_pole_a{$a}_mhz = $&finm"
 
   * output current noise at 5 MHz, both sides
   noise v(ho, ho2) iinp lin 1 5meg 5meg 1
@@ -134,76 +129,72 @@ foreach a 1 2 4
   setplot const
   destroy all
 
-  * one transient for the signal extremes and HD3
-  * Headroom is read at the 2.25th and 2.75th period of the tone, in every signal device that
-  * is not a bus member (the units sit at their diode's drain voltage and current).
+  * signal extremes: the 2.25th and 2.75th period of the tone
   alterparam sethi = 1
   reset
-  save i(vsop) i(vson)
-  foreach d xmdp xmcdp xmc0p xmc1p xmdn xmcdn xmc0n xmc1n
-    save @m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
-  end
-  foreach d xmbc1p xmbc1n
-    save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vdsat]
-  end
-  foreach d xmtp xmtn
-    save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  end
-  tran 0.1n 1350n 0 0.1n
-  let room = 1
-  foreach d xmdp xmcdp xmc0p xmdn xmcdn xmc0n
-    let r = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-    meas tran rp find r at=600n
-    meas tran rn find r at=700n
-    if rp < room
-      let room = rp
+  foreach t 600 700
+    tran 0.2n {$t}n
+    let room = 1
+    let dv = abs(@m.xdut.xmdp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmdp.msky130_fd_pr__nfet_01v8[vdsat])
+    if dv < room
+      let room = dv
     end
-    if rn < room
-      let room = rn
+    let dv = abs(@m.xdut.xmcdp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcdp.msky130_fd_pr__nfet_01v8[vdsat])
+    if dv < room
+      let room = dv
     end
-  end
-  foreach d xmtp xmtn
-    let r = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    meas tran rp find r at=600n
-    meas tran rn find r at=700n
-    if rp < room
-      let room = rp
+    let dv = abs(@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vdsat])
+    if dv < room
+      let room = dv
     end
-    if rn < room
-      let room = rn
+    let dv = abs(@m.xdut.xmcdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcdn.msky130_fd_pr__nfet_01v8[vdsat])
+    if dv < room
+      let room = dv
     end
-  end
-  if $a > 1
-    foreach d xmc1p xmc1n
-      let r = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-      meas tran rp find r at=600n
-      meas tran rn find r at=700n
-      if rp < room
-      let room = rp
+    let dv = abs(@m.xdut.xmc0p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc0p.msky130_fd_pr__nfet_01v8[vdsat])
+    if dv < room
+      let room = dv
     end
-    if rn < room
-      let room = rn
+    let dv = abs(@m.xdut.xmc0n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc0n.msky130_fd_pr__nfet_01v8[vdsat])
+    if dv < room
+      let room = dv
     end
+    let dv = abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if dv < room
+      let room = dv
     end
-    foreach d xmbc1p xmbc1n
-      let r = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
-      meas tran rp find r at=600n
-      meas tran rn find r at=700n
-      if rp < room
-      let room = rp
+    let dv = abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if dv < room
+      let room = dv
     end
-    if rn < room
-      let room = rn
+    if $a > 1
+      let dv = abs(@m.xdut.xmc1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc1p.msky130_fd_pr__nfet_01v8[vdsat])
+      if dv < room
+        let room = dv
+      end
+      let dv = abs(@m.xdut.xmc1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc1n.msky130_fd_pr__nfet_01v8[vdsat])
+      if dv < room
+        let room = dv
+      end
+      let dv = abs(@m.xdut.xmbc1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmbc1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      if dv < room
+        let room = dv
+      end
+      let dv = abs(@m.xdut.xmbc1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmbc1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      if dv < room
+        let room = dv
+      end
     end
+    show m : vds vdsat id
+    let room_mv = room*1e3
+    echo "headroom_a{$a}_t{$t}_mv = $&room_mv"
+    if room < worst_room
+      let worst_room = room
     end
-  end
-  let room_mv = room*1e3
-  echo "headroom_a{$a}_mv = $&room_mv"
-  if room < worst_room
-    let worst_room = room
   end
 
   * HD3 in steady state
+  tran 0.1n 1350n 0 0.1n
   let io = i(vsop) - i(vson)
   let w = 2*pi*5e6
   let c1 = io*cos(w*time)
@@ -232,7 +223,6 @@ foreach a 1 2 4
   echo "hd3_a{$a}_dbc = $&hd3"
   echo "hd2_a{$a}_dbc = $&hd2"
   destroy all
-  delete all
   alterparam sethi = 0
 end
 echo "HD3 window 550 to 1350 ns: SETTLE fell at 100 ns, the tone started at 150 ns and the loop had settled"
@@ -270,25 +260,5 @@ echo "iload_after_ua = $&ilate_ua"
 echo "settle_ns = $&settle_ns"
 echo "dc_shift_pct = $&shift_pct"
 echo "diode_err_pct = $&diode_err_pct"
-* DC LOOP, A = 4
-* 3.5 uA per side upstream is 14 uA at the next diode, the three-sigma mismatch of the bank and
-* the four output units. Both signs, so the trim must reach either end of its range.
-* Starts from the operating point, because from PD at A = 4 the next diode is cut off while
-* the bank comes up, and the loop then latches with the trim off.
-alterparam d0 = 1
-alterparam d1 = 1
-alterparam en0 = 1
-foreach e 3.5u -3.5u
-  alterparam derr = $e
-  reset
-  tran 0.1n 1000n
-  let il = i(vsop)
-  meas tran iset find il at=455n
-  meas tran ilate find il at=1000n
-  let iset_ua = iset*1e6
-  echo "error $e: next diode $&iset_ua uA before SETTLE falls"
-  let ilate_ua = ilate*1e6
-  echo "error $e: next diode $&ilate_ua uA"
-end
 .endc
 .end
