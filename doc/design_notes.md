@@ -241,6 +241,51 @@ stand-in of cell 1's output stack in front and a PMOS cell as the load.
 - **Diode headroom at ff is 25 mV at 168 uA.** The low-resistance corner shrinks the 0.28 V shift;
   a longer shift resistor starved the output cascodes at ss.
 
+## Gain cells, second round, not taken
+
+Both cells had a second round on their own branches. Neither is in the macro: with both in the
+whole circuit (extracted cells, tt, no mismatch) the gain at code 20 read 13.98 dB and at code 40
+33.05 dB, so a cell at A = 4 lost about 6 dB, and there was no time left to find which. The
+macro keeps the first cuts, with which the whole circuit was run in CI. The attempts stand as
+recorded attempts for the pending rows.
+
+- **PMOS cell, headroom.** An uncascoded diode with the cascode gates one Vsg below INP left
+  -116 mV at tt, because the units then sit at the diode's Vsg (0.86 V at the peak) and N1 leaves
+  only about 0.92 V below AVDD. Cascodes of W=60 and W=180 took ff from -208 to -60 and -38 mV but
+  HD3 at A = 1 fell to -56.9 and -53.0 dBc. Units of L=0.6 and L=0.8 gave -19 and -3 mV at ff with
+  HD3 at -56.5 and -55.8 dBc. Closing the last 50 mV needs units near L=1, which cost HD3, or a
+  level shift that follows the signal current.
+- **PMOS cell, gain error.** Three tries left 0.29 to 0.30 dB. About 0.15 dB is there at DC and
+  grows with A (output resistance against the next diode's 1/gm); about 0.1 dB arrives between 1
+  and 10 MHz from the cascode gates, 28 kOhm into five gates (a pole near 6 MHz on the schematic).
+- **PMOS cell, noise.** Bank units of L=2 took cell 1 from 15.1 to 13.2 nV/rtHz at ff; the longer
+  units gave some back, 15.2 at ss, 85 C against 11. At 105 uA per device the noise wants a low
+  gm and the headroom a high one.
+- **NMOS cell, trim range.** A trim of 24/2 spanning 20 uA both ways holds the next diode against
+  14 uA of error at A = 4 at every corner, but twice the drain capacitance on OUTP took HD3 at
+  A = 1 from -59.0 to -58.3 dBc at tt and the error after SETTLE falls from 1.5 to 2.2 %. A trim
+  of 12/1 lost more (-57.7 dBc, 3.1 %).
+- **NMOS cell, wake-up at A = 4.** From PD at A = 4 the next diode starts at 115 to 190 uA, falls
+  to about -4 uA while the integrator climbs to AVDD, and recovers only after SETTLE falls: a low
+  OUTP reads as a diode carrying too much current, so the loop drives the wrong way. A smaller
+  fast amplifier tail changed nothing. It needs a clamp on the sense input or a trim held at its
+  centre until the bank is up.
+
+## Drawn cells
+
+- **One long Magic run drew a broken device.** With some thirty generator calls in one run, a
+  two-finger pfet_01v8_lvt came out with poly notches inside its diffusion, which both DRC decks
+  refused; the same call alone was clean. Each device is now generated in its own Magic run.
+- **Devices were matched to the wrong generated cell.** The script read each device's key back
+  from its position, 40 um apart, and a 41 um device landed on the next slot. Each device now has
+  its own file.
+- **The extracted cells lose gain at A = 4.** The wiring adds about 165 to 190 fF to INP, OUTP
+  and the cascode gate node of each PMOS cell. With the diode in triode at the peak the cells
+  depend on the cascode gates following INP, and the level shift's 28 kOhm no longer drives them
+  at 15 MHz: between 2 and 15 MHz cell 3 loses 1.1 dB and cell 1 0.65 dB at code 40 (probe of the
+  extracted chain at tt). A 0.8 pF MIM across the shift took the chain's flatness only from 1.83
+  to 1.49 dB, because the gate load forms a divider with it.
+
 ## Benches
 
 - **Control-language values vanished between analyses.** A vector made by `let` belongs to the
