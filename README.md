@@ -72,6 +72,10 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 ```
 make sim CORNER=tt GAIN=40   # AC, noise and a 5 MHz transient of the whole macro at one code
 make test                    # CI: installs what is missing, then make check
+make layout extract pex-sim  # draws the two gain cells, checks and extracts them, runs gain and func on them
+make wake-mismatch           # recorded runs, too long for CI, written to doc/runs
+make coarse-steps
+make crossings
 ```
 
 `make check` builds every generated source, runs `signoff run` on each configuration in
@@ -89,6 +93,7 @@ missing kit, stops with a message.
 | Yosys with read_slang, OpenROAD | synthesis of the sequencer and its SPICE netlist |
 | Icarus Verilog | the sequencer's testbench |
 | Python 3 with NumPy | spectrum measurement and its tests |
+| Magic, KLayout (Python module) | the gain cells' devices, their layout and its pictures; signoff runs Magic, KLayout and netgen for DRC, LVS and extraction |
 
 The sky130A kit is expected under `PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under
 `FLOW_HOME` (default `/opt/orfs/flow`).
@@ -114,11 +119,13 @@ holds CLAMP and FAST for 30 clocks and then raises READY, 32 clocks after the re
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the four analog leaves; `xschem/gen/` holds the scripts that write them |
+| `xschem/` | the five analog leaves, drawn by hand; `xschem/calc/` prints the tap string's sizes |
+| `layout/` | the script that draws the two gain cells, their floor plans and the picture script |
+| `runs/` | the configuration of the recorded runs and the script that writes `doc/runs` |
 | `spice/dulcet_echo.spice` | the top level: `dulcet_echo`, its per-leaf-supply form and the analog core |
 | `rtl/dulcet_ctrl.sv`, `syn/` | the sequencer and its route to a SPICE netlist of kit cells |
 | `benches/` | signoff's benches; `benches/blocks/` holds the leaves' own benches |
 | `sim/` | the design runs behind `make sim` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | testbenches, measurement tests, test cases and planted faults |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review and pictures of the drawn cells |
