@@ -25,26 +25,30 @@ runs the wake-up.
 
 ## Results
 
-The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`)
-on clean clones of commits ed2f3d4 and 111bea8, which gave the same table. Every figure comes from the schematic (the xschem leaves with
-estimated wire loads and the sequencer as kit cells); nothing is extracted yet. Rows that are
-missed or not measured are listed with their reasons in `signoff/pending`.
+The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`) on
+a clean clone of commit b133c22, with an empty HOME and PDK_ROOT unset; that run took 40 minutes,
+over the 30 that CI aims at. The two gain cells are simulated as extracted from their drawn
+layouts (capacitance only); the other leaves are schematics with estimated wire loads, and the
+sequencer is its netlist of kit cells. signoff's table words every row "on the schematic". Rows
+that are missed or not measured are listed with their reasons in `signoff/pending`, and the
+design notes (`doc/design_notes.md`) give the causes. The drawn cells' own configurations pass
+DRC and LVS and miss their one row each (`cell_gain_error`, 0.57 and 0.66 dB against 0.1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Absolute gain error at 10 MHz, codes 0, 10, 20, 30, 40 dB, with mismatch | at most 1 | 3.1345 | dB | ff sample 6 | 0.20262 | 3.1345 | missed on the schematic |
-| Absolute gain error at 10 MHz, stretch | at most 0.5 | 3.1345 | dB | ff sample 6 | 0.20262 | 3.1345 | missed on the schematic (stretch) |
-| Gain flatness from 2 to 15 MHz at +40 dB, with mismatch | at most 0.5 | 0.78162 | dB | ss sample 8 | 0.36035 | 0.78162 | missed on the schematic |
-| HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -28.835 | dBc | ss | -35.197 | -28.835 | missed on the schematic |
-| HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -28.835 | dBc | ss | -35.197 | -28.835 | missed on the schematic (stretch) |
-| Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 30.87 | nV/rtHz | ss temp=85 | 30.87 | 30.87 | missed on the schematic |
-| Supply power at +40 dB | at most 12 | 8.8989 | mW | tt | 8.8989 | 8.8989 | met on the schematic |
-| Power-down supply current, clock running | at most 5 | 4.5066 | uA | ff | 4.5066 | 4.5066 | met on the schematic |
-| PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 920 | ns | ss | 800 | 920 | met on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 0.039028 | dB | tt | 0.039028 | 0.039028 | met on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 1.4781 | dB | ff | 0.039028 | 1.4781 | missed on the schematic |
-| Phase margin of the input stage feedback amplifier loop | at least 45 | 49.322 | deg | ss | 49.322 | 55.368 | met on the schematic |
-| Phase margin of the output common-mode feedback loop | at least 45 | 50.393 | deg | ff | 50.393 | 55.656 | met on the schematic |
+| Absolute gain error at 10 MHz, codes 0, 10, 20, 30, 40 dB, with mismatch | at most 1 | 9.3483 | dB | ss sample 6 | 2.0545 | 9.3483 | missed on the schematic |
+| Absolute gain error at 10 MHz, stretch | at most 0.5 | 9.3483 | dB | ss sample 6 | 2.0545 | 9.3483 | missed on the schematic (stretch) |
+| Gain flatness from 2 to 15 MHz at +40 dB, with mismatch | at most 0.5 | 4.4112 | dB | ss sample 7 | 1.8174 | 4.4112 | missed on the schematic |
+| HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -39.066 | dBc | ff | -44.742 | -39.066 | missed on the schematic |
+| HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -39.066 | dBc | ff | -44.742 | -39.066 | missed on the schematic (stretch) |
+| Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 29.131 | nV/rtHz | ss temp=85 | 29.131 | 29.131 | missed on the schematic |
+| Supply power at +40 dB | at most 12 | 8.384 | mW | tt | 8.384 | 8.384 | met on the schematic |
+| Power-down supply current, clock running | at most 5 | 4.7494 | uA | ff | 4.7494 | 4.7494 | met on the schematic |
+| PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 1000 | ns | tt | 820 | 1000 | met on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 2.6412 | dB | tt | 2.6412 | 2.6412 | missed on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 13.8 | dB | ss | 2.6412 | 13.8 | missed on the schematic |
+| Phase margin of the input stage feedback amplifier loop | at least 45 | 47.108 | deg | ff | 47.108 | 49.097 | met on the schematic |
+| Phase margin of the output common-mode feedback loop | at least 45 | 66.688 | deg | ff | 66.688 | 67.675 | met on the schematic |
 | Phase margin of the bias generator feedback loop | at least 45 | 73.378 | deg | ss | 73.378 | 77.119 | met on the schematic |
 | Bias generator start-up from all nodes at 0 V: PD release to 50 uA output within 5 percent | at most 400 | 84.247 | ns | ss | 51.542 | 84.247 | met on the schematic |
 | Real-number model against transistors: gain at 10 MHz, every tested code | at most 0.3 |  | dB |  |  |  | not measured |
@@ -56,16 +60,22 @@ missed or not measured are listed with their reasons in `signoff/pending`.
 | Worst setup slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Icarus testbench of the sequencer over all 64 codes: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Output common mode against AVDD/2 at codes 0 and 40 | at most 50 | 25.63 | mV | ss | 8.1329 | 25.63 | met on the schematic |
-| Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 15.844 | % | tt sample 6 | 4.3596 | 15.844 | met on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.879 | dB | ff | 0.25624 | 2.879 | missed on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.8922 | dB | ff | 0.26471 | 2.8922 | missed on the schematic |
-| Share of R_in taken by its triode device, input common mode 0.85 to 0.95 V | at most 1 | 0.67599 | % | ss | 0.54702 | 0.67599 | met on the schematic |
-| Output DC within one period of a 2 MHz full-scale echo, from 55 ns after READY | at most 50 | 228.08 | mV | ss | 15.847 | 228.08 | missed on the schematic |
-| Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 2.7537 | mV | ff | 0.70376 | 2.7537 | met on the schematic |
-| Least Vds - Vdsat of the saturated devices of vga_input and vga_bias, input common mode 0.85 and 0.95 V | at least 50 | 75.366 | mV | ss | 75.366 | 100.3 | met on the schematic |
-| Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 25.488 | ns | tt | 24.659 | 25.488 | met on the schematic |
-| Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 574.94 | mV | tt | 470.66 | 574.94 | missed on the schematic |
+| Output common mode against AVDD/2 at codes 0 and 40 | at most 50 | 67.079 | mV | ff | 14.413 | 67.079 | missed on the schematic |
+| Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 34.868 | % | tt sample 6 | 2.6379 | 34.868 | missed on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.7962 | dB | ff | 2.4008 | 2.7962 | missed on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.8123 | dB | ff | 2.3991 | 2.8123 | missed on the schematic |
+| Share of R_in taken by its triode device, input common mode 0.85 to 0.95 V | at most 1 | 0.66767 | % | ss | 0.54625 | 0.66767 | met on the schematic |
+| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 26.169 | mV | ss | 5.9386 | 26.169 | met on the schematic |
+| Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 47.362 | mV | ss | 0.058637 | 47.362 | met on the schematic |
+| Least Vds - Vdsat of every saturated device of every leaf at both peaks of a full-scale echo, codes 0 and 40, input common mode 0.85 and 0.95 V | at least 50 | -222.9 | mV | ff | -222.9 | -50.955 | missed on the schematic |
+| Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 7.1528 | ns | ss | 6.7862 | 7.1528 | met on the schematic |
+| Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 19.383 | mV | ss | 16.941 | 19.383 | met on the schematic |
+| Input stage alone: HD3 of the V-to-I at 0.5 Vpp differential in and 5 MHz, input common mode 0.85 and 0.95 V, steady state | at most -60 | -60.272 | dBc | ss | -63.139 | -60.272 | met on the schematic |
+| PMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 | -51.312 | dBc | ff | -54.19 | -51.312 | missed |
+| NMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 |  | dBc |  |  |  | not measured |
+| Output stage alone: HD3 at 5 MHz with the string ends at VOCM +/- 0.22 V (tap 0) and at 0.5 Vpp out (tap 5), steady state | at most -60 | -70.07 | dBc | ss | -71.033 | -70.07 | met on the schematic |
+| Offset servo's corner while FAST is high | at least 4000 | 4784.2 | kHz | ss | 4784.2 | 5955 | met on the schematic |
+| Offset servo's corner in normal running | at most 50 | 27.337 | kHz | ss | 21.954 | 27.337 | met on the schematic |
 
 ## Running it
 
