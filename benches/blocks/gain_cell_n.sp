@@ -74,7 +74,6 @@ set num_threads=1
 set width=400
 let worst_err = 0
 let worst_hd3 = -200
-let worst_room = 1
 
 * PER GAIN SETTING
 foreach a 1 2 4
@@ -95,6 +94,8 @@ foreach a 1 2 4
 
   * operating point, loop settled
   op
+  echo "headroom case quiescent a$a"
+  show m : vds vdsat id
   let iload = i(vsop)
   let iin = i(vsip)
   let idd = -i(vdd)
@@ -134,63 +135,12 @@ foreach a 1 2 4
   reset
   foreach t 600 700
     tran 0.2n {$t}n
-    let room = 1
-    let dv = abs(@m.xdut.xmdp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmdp.msky130_fd_pr__nfet_01v8[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmcdp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcdp.msky130_fd_pr__nfet_01v8[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmcdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcdn.msky130_fd_pr__nfet_01v8[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmc0p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc0p.msky130_fd_pr__nfet_01v8[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmc0n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc0n.msky130_fd_pr__nfet_01v8[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmtp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if dv < room
-      let room = dv
-    end
-    let dv = abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if dv < room
-      let room = dv
-    end
-    if $a > 1
-      let dv = abs(@m.xdut.xmc1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc1p.msky130_fd_pr__nfet_01v8[vdsat])
-      if dv < room
-        let room = dv
-      end
-      let dv = abs(@m.xdut.xmc1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmc1n.msky130_fd_pr__nfet_01v8[vdsat])
-      if dv < room
-        let room = dv
-      end
-      let dv = abs(@m.xdut.xmbc1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmbc1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      if dv < room
-        let room = dv
-      end
-      let dv = abs(@m.xdut.xmbc1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmbc1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      if dv < room
-        let room = dv
-      end
+    if $t = 600
+      echo "headroom case positive a$a"
+    else
+      echo "headroom case negative a$a"
     end
     show m : vds vdsat id
-    let room_mv = room*1e3
-    echo "headroom_a{$a}_t{$t}_mv = $&room_mv"
-    if room < worst_room
-      let worst_room = room
-    end
   end
 
   * HD3 in steady state
@@ -226,10 +176,8 @@ foreach a 1 2 4
   alterparam sethi = 0
 end
 echo "HD3 window 550 to 1350 ns: SETTLE fell at 100 ns, the tone started at 150 ns and the loop had settled"
-let worst_room_mv = worst_room*1e3
 echo "gain_err_db = $&worst_err"
 echo "hd3_dbc = $&worst_hd3"
-echo "headroom_mv = $&worst_room_mv"
 
 * DC LOOP, A = 1
 * PD until 20 ns, SETTLE high to 460 ns as after a wake-up, 10 uA of upstream DC error at 250 ns.

@@ -288,6 +288,13 @@ recorded attempts for the pending rows.
 
 ## Benches
 
+- **Device probes stopped working on the drawn cells.** An extracted cell's devices are
+  renumbered, so `@m.xdut.xg1.xmcip...` in `dcop` and the named headroom probes in the NMOS cell's
+  block bench voided every run. `dcop` now joins the leaves itself with a current meter in front
+  of each cell's diode, and the NMOS cell's bench prints `show` tables for `benches/headroom.py`,
+  as the PMOS cell's bench does; on the extracted cell at tt it then reads HD3 of -51.9 dBc at
+  A = 1 (`signoff sim signoff/dulcet_echo.toml gain_cell_n --corner tt`).
+
 - **Control-language values vanished between analyses.** A vector made by `let` belongs to the
   current plot, so a worst value kept across several `ac` runs was lost. Such values are kept in
   shell variables (`set`), which live across plots.
