@@ -35,7 +35,7 @@ design notes (`doc/design_notes.md`) give the causes. The drawn cells' own confi
 DRC and LVS and miss their one row each (`cell_gain_error`, 0.57 and 0.66 dB against 0.1).
 After that run the NMOS cell's block bench was changed to read its headroom through
 `benches/headroom.py`, because its device probes failed on the extracted cell; its row
-`hd3_cell_n`, "not measured" below, reads -51.9 dBc at tt in `signoff sim` on the next commit,
+`hd3_cell_n`, "not measured" below, reads -51.9 dBc at tt in `signoff sim` with the changed bench,
 which was not run through CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
