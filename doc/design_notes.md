@@ -286,6 +286,25 @@ recorded attempts for the pending rows.
   extracted chain at tt). A 0.8 pF MIM across the shift took the chain's flatness only from 1.83
   to 1.49 dB, because the gate load forms a divider with it.
 
+- **The droop is the wiring's capacitance on the tracking nodes, not the level shift.** Third
+  attempt on the extracted chain, tt, code 40, current meters in front of each cell (a probe deck
+  outside the project, built on the cells that `signoff sim ... gain` extracts). Between 2 and
+  15 MHz the extracted cells droop 0.53 (cell 1), 0.55 (cell 2) and 0.83 dB (cell 3), the
+  schematic 0.06, 0.13 and 0.12 dB; the whole chain 1.80 dB against 0.21. The PMOS cells' shift at
+  7 kOhm and 40 uA instead of 28 kOhm and 10 uA changed the droop by less than 0.01 dB, so the
+  shift's RC is not the cause and the change was not kept. Removing the extracted capacitors net
+  by net gives back 0.81 dB for the switched cascode gates, 0.52 for OUTP/OUTN, 0.39 for the
+  shifted gates VCGP/VCGN, 0.27 for the switched unit gates and 0.15 for INP/INN (they overlap).
+  Moving every coupling capacitor to ground (a perfect shield between tracks) leaves 1.40 dB;
+  half the wiring capacitance leaves 0.94 dB and a quarter 0.54 dB. Holding the cascode gates at
+  AC ground instead of letting them follow INP costs 2.2 dB of gain in each PMOS cell. So a
+  tighter layout alone does not reach the specification's 0.5 dB: these cells need every
+  cascode gate and unit gate to follow INP through a low impedance (or a topology that does
+  not need them to follow), and that is the next revision's work. The rows that depend on it
+  (gain error, flatness, function, the input common-mode rows, both cells' gain error) stay in
+  `signoff/pending` with this as their third recorded attempt on the extracted cells; the first
+  two are the MIM across the shift and the second round of both cells, above.
+
 ## Benches
 
 - **Device probes stopped working on the drawn cells.** An extracted cell's devices are
