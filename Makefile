@@ -93,16 +93,21 @@ pictures: $(LAYOUTS)
 # RECORDED RUNS
 # Too long for CI; each writes its table to doc/runs with the command and commit.
 RUNS := runs/dulcet_echo_runs.toml
+# The corners, steps and cores of the recorded runs; a record names the command that made it.
+RUN_CORNERS ?= tt,ss,ff
+RUN_STEPS ?= 1,2,3
+RUN_JOBS ?= 4
 
 wake-mismatch: build
-	signoff sim $(RUNS) wake --corner tt,ss,ff --samples 12 --at code=20,40 --out build/runs/wake_mismatch || true
-	$(PYTHON) runs/record.py build/runs/wake_mismatch doc/runs/wake_mismatch.md --command "make wake-mismatch" \
+	signoff sim $(RUNS) wake --corner $(RUN_CORNERS) --samples 12 --at code=20,40 -j $(RUN_JOBS) --out build/runs/wake_mismatch || true
+	$(PYTHON) runs/record.py build/runs/wake_mismatch doc/runs/wake_mismatch.md --command "make wake-mismatch RUN_CORNERS=$(RUN_CORNERS)" \
 		--title "Wake-up with 12 mismatch samples, codes 20 and 40"
 
 coarse-steps: build
-	signoff sim $(RUNS) coarse_step_long --corner tt,ss,ff --samples 12 --at step=1,2,3 --at tstop=3.1e-6 \
-		--out build/runs/coarse_steps || true
-	$(PYTHON) runs/record.py build/runs/coarse_steps doc/runs/coarse_steps.md --command "make coarse-steps" \
+	signoff sim $(RUNS) coarse_step_long --corner $(RUN_CORNERS) --samples 12 --at step=$(RUN_STEPS) --at tstop=3.1e-6 \
+		-j $(RUN_JOBS) --out build/runs/coarse_steps || true
+	$(PYTHON) runs/record.py build/runs/coarse_steps doc/runs/coarse_steps.md \
+		--command "make coarse-steps RUN_CORNERS=$(RUN_CORNERS) RUN_STEPS=$(RUN_STEPS)" \
 		--title "Coarse steps 35 to 36, 17 to 18 and 5 to 6 with 12 mismatch samples"
 
 # Each block's shortest bench at the crossings of the specification's ranges.
@@ -111,7 +116,7 @@ CROSSING_BENCHES := input_stage gain_cell_p gain_cell_n output_stage loop_bias s
 
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
-		signoff sim $(RUNS) $$bench --corner $(CROSSINGS) --out build/runs/crossings/$$bench || true; \
+		signoff sim $(RUNS) $$bench --corner $(CROSSINGS) -j $(RUN_JOBS) --out build/runs/crossings/$$bench || true; \
 	done
 	$(PYTHON) runs/record.py $(CROSSING_BENCHES:%=build/runs/crossings/%) doc/runs/crossings.md --command "make crossings" \
 		--title "Block benches at the crossings of supply, temperature, process and passives"
