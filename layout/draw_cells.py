@@ -248,10 +248,36 @@ def device_kind(device):
     return "pmos" if device["model"].startswith("pfet") else "nmos"
 
 
+def side_order(all_nets):
+    """Orders a channel's tracks or the spine's trunks: the P side's nets, then the shared ones
+    (rails, biases, controls), then the N side's, so that signal nets of opposite sides are
+    never neighbours. A net is on a side when it ends in P or N (before any index) and
+    its twin with the other letter exists: INP and INN, XOP[0] and XON[0]."""
+    def twin(net, letter):
+        stem, bracket, index = net.partition("[")
+        return stem[:-1] + letter + bracket + index
+
+    def side(net):
+        stem = net.partition("[")[0]
+        if stem.endswith("P") and twin(net, "N") in all_nets:
+            return "p"
+        if stem.endswith("N") and twin(net, "P") in all_nets:
+            return "n"
+        return "shared"
+
+    def order(nets):
+        rank = {"p": 0, "shared": 1, "n": 2}
+        return sorted(nets, key=lambda net: (rank[side(net)], net))
+    return order
+
+
 def draw(cell, folder):
     plan = FLOORPLANS[cell]
     ports, devices = read_schematic(cell)
     rows = expand_rows(cell, plan, devices)
+    # Opposite sides of the differential signal never run on neighbouring tracks or trunks: the
+    # coupling between them counts twice in the differential gain.
+    order = side_order({net for device in devices.values() for net in device["nets"]})
     placed = [name for row in rows for name in row["devices"]]
 
     keys = sorted({mos_key(devices[name]) for name in placed})
@@ -295,6 +321,7 @@ def draw(cell, folder):
                 top_nets.append(gate)
         if not capacitors and row["rail"] not in bottom_nets:
             bottom_nets.append(row["rail"])
+        bottom_nets, top_nets = order(bottom_nets), order(top_nets)
 
         bottom_y = {net: y + CHANNEL_MARGIN + k * TRACK_PITCH for k, net in enumerate(bottom_nets)}
         y = y + CHANNEL_MARGIN + len(bottom_nets) * TRACK_PITCH
@@ -369,7 +396,7 @@ def draw(cell, folder):
             sheet.box(NWELL, 800 - 180, strip_low - 180, row_right + 180, strip_high + TAP_WIDTH + 180)
 
     # SPINE
-    nets = sorted({net for net, _ in tracks})
+    nets = order({net for net, _ in tracks})
     spine_x = max(x for _, x, _ in vias) + 3000
     trunk_x = {net: spine_x + k * TRUNK_PITCH for k, net in enumerate(nets)}
     for net, track in tracks:

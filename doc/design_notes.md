@@ -295,6 +295,12 @@ recorded attempts for the pending rows.
   shift's RC is not the cause and the change was not kept. Removing the extracted capacitors net
   by net gives back 0.81 dB for the switched cascode gates, 0.52 for OUTP/OUTN, 0.39 for the
   shifted gates VCGP/VCGN, 0.27 for the switched unit gates and 0.15 for INP/INN (they overlap).
+  Removing only the capacitors of the fourteen nets INP, OUTP, VCGP, the two switched cascode
+  gates and the two switched unit gates of each side leaves 0.15 dB, the schematic's figure;
+  removing those between two of these nets leaves 0.56 dB, and the largest are between the
+  sides (VCGP to VCGN 49 fF, INP to INN 46 fF, unit gates 26 fF, cascode gates 22 fF), on
+  neighbouring met2 tracks. Driving VCGP from an ideal source at its DC shift leaves 1.58 dB, and
+  with the switched gates tied ideally to VCGP and INP as well 1.10 dB.
   Moving every coupling capacitor to ground (a perfect shield between tracks) leaves 1.40 dB;
   half the wiring capacitance leaves 0.94 dB and a quarter 0.54 dB. Holding the cascode gates at
   AC ground instead of letting them follow INP costs 2.2 dB of gain in each PMOS cell. So a
