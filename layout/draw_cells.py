@@ -22,7 +22,7 @@ NSDM, PSDM = (93, 44), (94, 20)
 MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
 
 # RULES, NM
-TRACK_WIDTH, TRACK_PITCH = 320, 600      # met2, 0.085 around via1 on both sides
+TRACK_WIDTH, TRACK_PITCH = 320, 900      # met2; the 0.58 um space (rule 0.14) cuts coupling between signal tracks
 TRUNK_WIDTH, TRUNK_PITCH = 400, 800      # met3
 VIA1_SIZE, VIA2_SIZE = 150, 200
 PAD_X, PAD_Y = 260, 320                  # met1 around via1, 0.055 and 0.085 enclosure

@@ -311,6 +311,14 @@ recorded attempts for the pending rows.
   `signoff/pending` with this as their third recorded attempt on the extracted cells; the first
   two are the MIM across the shift and the second round of both cells, above.
 
+- **Neighbouring tracks of opposite sides.** The channels and the spine sorted nets by name, so
+  INP ran beside INN and VCGP beside VCGN over the whole cell. Each side's tracks and trunks now
+  stay together with the shared nets between them, and the met2 tracks are 0.9 um apart instead
+  of 0.6: the chain at tt, code 40, extracted, went from 1.83 to 1.62 dB of flatness with the
+  ordering and to 1.47 dB with the wider pitch (gain error 2.39 to 1.96 dB); 1.4 um gave
+  1.48 dB and interleaving a shared net between every two signal tracks 1.77 dB, so neither was
+  kept (`signoff sim signoff/dulcet_echo.toml gain --corner tt --samples 0`).
+
 ## Benches
 
 - **Device probes stopped working on the drawn cells.** An extracted cell's devices are
