@@ -13,7 +13,8 @@ dulcet-echo output DC after wake-up and after a coarse gain step, 2 MHz echo at 
 * STEPS
 * Step 1 is 35 to 36 dB (cell 1 from 6 to 12 dB), step 2 is 17 to 18 dB (cell 2 from 0 to 6 dB),
 * step 3 is 5 to 6 dB (cell 3 from 0 to 6 dB). The code changes at 1.3 us.
-.param from={35 - 18*(step - 1) + 6*floor(step/3)} to={from + 1}
+.param stepno={step}
+.param from={35 - 18*(stepno - 1) + 6*floor(stepno/3)} to={from + 1}
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
