@@ -319,6 +319,19 @@ recorded attempts for the pending rows.
   1.48 dB and interleaving a shared net between every two signal tracks 1.77 dB, so neither was
   kept (`signoff sim signoff/dulcet_echo.toml gain --corner tt --samples 0`).
 
+## Whole macro after wake-up
+
+- **The settle phase leaves the trims far from their operating point.** The `func` bench at ss
+  (code 20, extracted cells, probe of the same deck with inner nodes saved) reads 6.3 dB of gain.
+  At the end of the run cell 1's trim gate sits at 0.16 V against 0.72 V in the static operating
+  point at the same code and corner, cell 2's at 1.52 V against 0.91 V, and the output stage's
+  inputs at 1.37 to 1.41 V against 0.87 V. Cell 1's trim gate rises from 0 V only to 0.17 V while
+  SETTLE is high (about 300 to 600 ns) and the slow loops barely move it in the next 700 ns. At tt
+  the same kind of drift shows in `wake`: after READY the gain at code 40 reads about 35.9 dB and
+  falls to 34.8 dB by 1.5 us against 38.0 dB in the AC bench, so `wake` reads 1300 ns. Not
+  mended: the fast loops need to reach their point within SETTLE (a larger trim slew or a
+  SETTLE that waits on the cells), which is the cells' next revision.
+
 ## Benches
 
 - **Device probes stopped working on the drawn cells.** An extracted cell's devices are
