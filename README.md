@@ -92,6 +92,12 @@ make coarse-steps
 make crossings
 ```
 
+The recorded runs take `RUN_CORNERS` (default `tt,ss,ff`), `RUN_STEPS` (coarse steps, default
+`1,2,3`) and `RUN_JOBS` (cores, default 4), and each record names the command and commit that
+made it. One wake-up or coarse-step run of the whole macro with its sequencer takes 11 to 22
+minutes of one core, so the full sets (78 and 117 runs) were not run; what was run is in
+`doc/runs` and the rest stays in `signoff/pending`.
+
 `make check` builds every generated source, runs `signoff run` on each configuration in
 `signoff/`, runs the project's own tests and prints `signoff/pending`. `make corners` runs every
 row at tt, ss and ff, and `make wake` runs the wake-up bench. A wrong `CORNER` or `GAIN`, or a

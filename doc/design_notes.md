@@ -318,6 +318,9 @@ recorded attempts for the pending rows.
   ordering and to 1.47 dB with the wider pitch (gain error 2.39 to 1.96 dB); 1.4 um gave
   1.48 dB and interleaving a shared net between every two signal tracks 1.77 dB, so neither was
   kept (`signoff sim signoff/dulcet_echo.toml gain --corner tt --samples 0`).
+  In the clean-clone CI run of 97e91b1 that followed, flatness with mismatch read 1.05 to
+  1.83 dB (before: 1.82 to 4.41), every inter-cell diode stayed within 23.8 % of 105 uA (before:
+  34.9 %, so that row is now met) and the gain error at ss grew to 12.98 dB in one sample.
 
 ## Whole macro after wake-up
 
