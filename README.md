@@ -26,33 +26,31 @@ runs the wake-up.
 ## Results
 
 The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`) on
-a clean clone of commit b133c22, with an empty HOME and PDK_ROOT unset; that run took 40 minutes,
-over the 30 that CI aims at. The two gain cells are simulated as extracted from their drawn
-layouts (capacitance only); the other leaves are schematics with estimated wire loads, and the
-sequencer is its netlist of kit cells. signoff's table words every row "on the schematic". Rows
-that are missed or not measured are listed with their reasons in `signoff/pending`, and the
+a clean clone of commit c449d42, with an empty HOME and PDK_ROOT unset; that run took 58
+minutes, over the 30 that CI aims at. The two gain cells are simulated as extracted from their
+drawn layouts (capacitance only); the other leaves are schematics with estimated wire loads, and
+the sequencer is its netlist of kit cells. signoff's table words every row "on the schematic".
+Rows that are missed or not measured are listed with their reasons in `signoff/pending`, and the
 design notes (`doc/design_notes.md`) give the causes. The drawn cells' own configurations pass
-DRC and LVS and miss their one row each (`cell_gain_error`, 0.57 and 0.66 dB against 0.1).
-After that run the NMOS cell's block bench was changed to read its headroom through
-`benches/headroom.py`, because its device probes failed on the extracted cell; its row
-`hd3_cell_n`, "not measured" below, reads -51.9 dBc at tt in `signoff sim` with the changed bench,
-which was not run through CI.
+DRC and LVS and miss their one row each (`cell_gain_error`). The recorded runs in `doc/runs`
+(block benches at the crossings, and the wake-up with 12 mismatch samples at tt) name their own
+commands and commits.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Absolute gain error at 10 MHz, codes 0, 10, 20, 30, 40 dB, with mismatch | at most 1 | 9.3483 | dB | ss sample 6 | 2.0545 | 9.3483 | missed on the schematic |
-| Absolute gain error at 10 MHz, stretch | at most 0.5 | 9.3483 | dB | ss sample 6 | 2.0545 | 9.3483 | missed on the schematic (stretch) |
-| Gain flatness from 2 to 15 MHz at +40 dB, with mismatch | at most 0.5 | 4.4112 | dB | ss sample 7 | 1.8174 | 4.4112 | missed on the schematic |
-| HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -39.066 | dBc | ff | -44.742 | -39.066 | missed on the schematic |
-| HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -39.066 | dBc | ff | -44.742 | -39.066 | missed on the schematic (stretch) |
-| Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 29.131 | nV/rtHz | ss temp=85 | 29.131 | 29.131 | missed on the schematic |
+| Absolute gain error at 10 MHz, codes 0, 10, 20, 30, 40 dB, with mismatch | at most 1 | 12.984 | dB | ss sample 1 | 1.756 | 12.984 | missed on the schematic |
+| Absolute gain error at 10 MHz, stretch | at most 0.5 | 12.984 | dB | ss sample 1 | 1.756 | 12.984 | missed on the schematic (stretch) |
+| Gain flatness from 2 to 15 MHz at +40 dB, with mismatch | at most 0.5 | 1.8344 | dB | ss sample 7 | 1.0503 | 1.8344 | missed on the schematic |
+| HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -38.543 | dBc | ff | -44.429 | -38.543 | missed on the schematic |
+| HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -38.543 | dBc | ff | -44.429 | -38.543 | missed on the schematic (stretch) |
+| Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 29.089 | nV/rtHz | ss temp=85 | 29.089 | 29.089 | missed on the schematic |
 | Supply power at +40 dB | at most 12 | 8.384 | mW | tt | 8.384 | 8.384 | met on the schematic |
 | Power-down supply current, clock running | at most 5 | 4.7494 | uA | ff | 4.7494 | 4.7494 | met on the schematic |
-| PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 1000 | ns | tt | 820 | 1000 | met on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 2.6412 | dB | tt | 2.6412 | 2.6412 | missed on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 13.8 | dB | ss | 2.6412 | 13.8 | missed on the schematic |
-| Phase margin of the input stage feedback amplifier loop | at least 45 | 47.108 | deg | ff | 47.108 | 49.097 | met on the schematic |
-| Phase margin of the output common-mode feedback loop | at least 45 | 66.688 | deg | ff | 66.688 | 67.675 | met on the schematic |
+| PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 1300 | ns | tt | 820 | 1300 | missed on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 1.2697 | dB | tt | 1.2697 | 1.2697 | missed on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 13.685 | dB | ss | 1.2697 | 13.685 | missed on the schematic |
+| Phase margin of the input stage feedback amplifier loop | at least 45 | 47.112 | deg | ff | 47.112 | 49.095 | met on the schematic |
+| Phase margin of the output common-mode feedback loop | at least 45 | 66.877 | deg | ff | 66.877 | 67.638 | met on the schematic |
 | Phase margin of the bias generator feedback loop | at least 45 | 73.378 | deg | ss | 73.378 | 77.119 | met on the schematic |
 | Bias generator start-up from all nodes at 0 V: PD release to 50 uA output within 5 percent | at most 400 | 84.247 | ns | ss | 51.542 | 84.247 | met on the schematic |
 | Real-number model against transistors: gain at 10 MHz, every tested code | at most 0.3 |  | dB |  |  |  | not measured |
@@ -65,18 +63,18 @@ which was not run through CI.
 | Worst hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Icarus testbench of the sequencer over all 64 codes: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output common mode against AVDD/2 at codes 0 and 40 | at most 50 | 67.079 | mV | ff | 14.413 | 67.079 | missed on the schematic |
-| Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 34.868 | % | tt sample 6 | 2.6379 | 34.868 | missed on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.7962 | dB | ff | 2.4008 | 2.7962 | missed on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.8123 | dB | ff | 2.3991 | 2.8123 | missed on the schematic |
+| Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 23.826 | % | tt sample 1 | 4.8498 | 23.826 | met on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.2588 | dB | ff | 1.9544 | 2.2588 | missed on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.2752 | dB | ff | 1.9529 | 2.2752 | missed on the schematic |
 | Share of R_in taken by its triode device, input common mode 0.85 to 0.95 V | at most 1 | 0.66767 | % | ss | 0.54625 | 0.66767 | met on the schematic |
-| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 26.169 | mV | ss | 5.9386 | 26.169 | met on the schematic |
-| Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 47.362 | mV | ss | 0.058637 | 47.362 | met on the schematic |
-| Least Vds - Vdsat of every saturated device of every leaf at both peaks of a full-scale echo, codes 0 and 40, input common mode 0.85 and 0.95 V | at least 50 | -222.9 | mV | ff | -222.9 | -50.955 | missed on the schematic |
-| Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 7.1528 | ns | ss | 6.7862 | 7.1528 | met on the schematic |
-| Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 19.383 | mV | ss | 16.941 | 19.383 | met on the schematic |
+| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 22.669 | mV | ss | 0.61469 | 22.669 | met on the schematic |
+| Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 13.191 | mV | ss | 0.0088976 | 13.191 | met on the schematic |
+| Least Vds - Vdsat of every saturated device of every leaf at both peaks of a full-scale echo, codes 0 and 40, input common mode 0.85 and 0.95 V | at least 50 | -222.92 | mV | ff | -222.92 | -50.234 | missed on the schematic |
+| Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 7.153 | ns | ss | 6.7861 | 7.153 | met on the schematic |
+| Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 18.205 | mV | ss | 15.996 | 18.205 | met on the schematic |
 | Input stage alone: HD3 of the V-to-I at 0.5 Vpp differential in and 5 MHz, input common mode 0.85 and 0.95 V, steady state | at most -60 | -60.272 | dBc | ss | -63.139 | -60.272 | met on the schematic |
-| PMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 | -51.312 | dBc | ff | -54.19 | -51.312 | missed |
-| NMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 |  | dBc |  |  |  | not measured |
+| PMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 | -51.459 | dBc | ff | -54.047 | -51.459 | missed |
+| NMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 | -51.548 | dBc | ff | -52.828 | -51.548 | missed |
 | Output stage alone: HD3 at 5 MHz with the string ends at VOCM +/- 0.22 V (tap 0) and at 0.5 Vpp out (tap 5), steady state | at most -60 | -70.07 | dBc | ss | -71.033 | -70.07 | met on the schematic |
 | Offset servo's corner while FAST is high | at least 4000 | 4784.2 | kHz | ss | 4784.2 | 5955 | met on the schematic |
 | Offset servo's corner in normal running | at most 50 | 27.337 | kHz | ss | 21.954 | 27.337 | met on the schematic |
