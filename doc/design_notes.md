@@ -344,6 +344,16 @@ recorded attempts for the pending rows.
   as the PMOS cell's bench does; on the extracted cell at tt it then reads HD3 of -51.9 dBc at
   A = 1 (`signoff sim signoff/dulcet_echo.toml gain_cell_n --corner tt`).
 
+- **signoff refused the coarse-step bench's sweep.** `make coarse-steps` stopped at once: the
+  deck used `step` only inside expressions, and signoff's `--at step=...` needs the deck to read
+  `{step}`. The deck now sets `.param stepno={step}` and derives the codes from it.
+- **A true microvolt reading was taken for a missing prefix.** At tt the output DC after the
+  coarse step read 0.018 mV, and signoff would not judge `offset_after_step` on a figure that
+  small. Both coarse-step benches (CI and recorded) list their DC figures in `as_printed`.
+- **A coarser transient step broke the sequencer.** To shorten CI the wake bench was run with a
+  0.5 ns step instead of 0.2 ns: READY moved from 624 to 1104 ns after PD release and the gain
+  figures changed, so the kit cells' netlist needs the fine step. Not kept; CI stays near an hour.
+
 - **Control-language values vanished between analyses.** A vector made by `let` belongs to the
   current plot, so a worst value kept across several `ac` runs was lost. Such values are kept in
   shell variables (`set`), which live across plots.
