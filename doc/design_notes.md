@@ -331,9 +331,23 @@ recorded attempts for the pending rows.
   inputs at 1.37 to 1.41 V against 0.87 V. Cell 1's trim gate rises from 0 V only to 0.17 V while
   SETTLE is high (about 300 to 600 ns) and the slow loops barely move it in the next 700 ns. At tt
   the same kind of drift shows in `wake`: after READY the gain at code 40 reads about 35.9 dB and
-  falls to 34.8 dB by 1.5 us against 38.0 dB in the AC bench, so `wake` reads 1300 ns. Not
-  mended: the fast loops need to reach their point within SETTLE (a larger trim slew or a
-  SETTLE that waits on the cells), which is the cells' next revision.
+  falls to 34.8 dB by 1.5 us against 38.0 dB in the AC bench, so `wake` reads 1300 ns.
+- **Cause: the trims started from a trim that is fully off.** In PD each cell's trim gate is
+  reset to its centre reference, but that reference is pulled to 0 V in PD to keep the bias
+  paths open, and the cells released the reset with EN, about 200 ns before the bias had brought
+  the reference up. The trim gates therefore started at 0 V, where the trim device is off and the
+  fast loop's gain is near zero, and while the upstream chain was still starting the fast loops
+  drove them further down. A probe at ss with the gates held at their centre until 380 ns after
+  PD release (ideal sources on the cells' TRST pins, 19 clocks) and SETTLE to 27 clocks gave
+  18.9 dB of gain at code 20 from READY on, with the trims at 0.73 V and the chain's nodes within
+  3 mV of their replicas.
+- **Fix: a counted trim-hold phase.** The sequencer has a new output TRST, high in PD and for 19
+  clocks after PD release, which drives the TRST pins of cells 1 and 2 (cell 3's stays tied to
+  its supply). SETTLE now falls 27 clocks after release instead of 24, inside the clamp. With the
+  extracted cells, `func` at ss reads 18.87 dB (1.13 dB of error, against 13.7 dB before) and
+  `wake` at tt 820 ns with a final gain of 38.69 dB (against 1300 ns)
+  (`signoff sim signoff/dulcet_echo.toml func --corner ss` and `wake --corner tt`). The 1.13 dB
+  that is left is the PMOS cells' loss at A = 4 under `gain_error`.
 
 ## Benches
 
