@@ -184,3 +184,27 @@ sweep-all: build $(LAYOUTS)
 	signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j $(RUN_JOBS) --out $(SWEEP_OUT) || true
 	$(PYTHON) benches/model/sweep_record.py $(SWEEP_OUT) doc/runs/sweep_all.md \
 		--command "make sweep-all RUN_JOBS=$(RUN_JOBS) SWEEP_OUT=$(SWEEP_OUT)"
+
+# DATASHEET CURVES AND PLOTS
+# The curves are transistor runs at tt, recorded in doc/runs/curves.md. The plots are drawn from the
+# recorded tables alone. CI_TABLE, when given, is signoff's spec/table.md of a run and CI_RUN names
+# that run in the datasheet's table of rows.
+.PHONY: curves plots
+CURVES_OUT ?= build/runs/curves
+CURVE_JOBS ?= 2
+
+curves: build $(LAYOUTS)
+	rm -rf $(CURVES_OUT)
+	signoff sim $(RUNS) curve_gain curve_noise curve_hd3 wake --corner tt --samples 0 -j $(CURVE_JOBS) \
+		--out $(CURVES_OUT) || true
+	$(PYTHON) doc/make_plots.py record $(CURVES_OUT) doc/runs/curves.md \
+		--command "make curves CURVE_JOBS=$(CURVE_JOBS) CURVES_OUT=$(CURVES_OUT)"
+
+plots:
+	$(PYTHON) doc/make_plots.py plots
+	$(PYTHON) doc/make_plots.py wakeup rtl/dulcet_ctrl.sv doc/datasheet.md
+	@if [ -n "$(CI_TABLE)" ]; then \
+		test -n "$(CI_RUN)" || { echo "error: CI_TABLE needs CI_RUN, the run's name in the datasheet"; exit 1; }; \
+		echo "$(PYTHON) doc/make_plots.py rows $(CI_TABLE) doc/datasheet.md --run \"$(CI_RUN)\""; \
+		$(PYTHON) doc/make_plots.py rows $(CI_TABLE) doc/datasheet.md --run "$(CI_RUN)"; \
+	fi
