@@ -85,9 +85,13 @@ commands and commits.
 make sim CORNER=tt GAIN=40   # AC, noise and a 5 MHz transient of the whole macro at one code
 make test                    # CI: installs what is missing, then make check
 make layout extract pex-sim  # draws the two gain cells, checks and extracts them, runs gain and func on them
+make model-check             # the real-number model against the transistors at one corner
+make sweep-all               # all 41 codes on the model at tt, ss and ff, recorded in doc/runs
+make flow                    # the sequencer through the stock OpenROAD flow into build/flow
 make wake-mismatch           # recorded runs, too long for CI, written to doc/runs
 make coarse-steps
 make crossings
+make curves plots            # the datasheet's recorded curves and its plots
 ```
 
 The recorded runs take `RUN_CORNERS` (default `tt,ss,ff`), `RUN_STEPS` (coarse steps, default
@@ -109,8 +113,10 @@ missing kit, stops with a message.
 | ngspice 45 | every bench |
 | xschem | netlists of the analog leaves |
 | Yosys with read_slang, OpenROAD | synthesis of the sequencer and its SPICE netlist |
-| Icarus Verilog | the sequencer's testbench |
-| Python 3 with NumPy | spectrum measurement and its tests |
+| Icarus Verilog | the sequencer's testbench, the real-number model and the testbench around it |
+| OpenROAD-flow-scripts | the sequencer's routed layout and its timing at the slow and fast corners |
+| Python 3 with NumPy | spectrum measurement, the model bench and their tests |
+| matplotlib | the datasheet's plots (`make plots` only; CI does not draw them) |
 | Magic, KLayout (Python module) | the gain cells' devices, their layout and its pictures; signoff runs Magic, KLayout and netgen for DRC, LVS and extraction |
 
 The sky130A kit is expected under `PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under
@@ -131,7 +137,10 @@ The sky130A kit is expected under `PDK_ROOT` (default `/opt/pdk`) and OpenROAD-f
 
 The gain in dB is 6(c1 + c2 + c3) + f, with each cell at c = 0, 1 or 2 and the fine tap f from 0
 to 5. Coarse steps go to cell 3 first. On PD release the sequencer raises EN after two clocks,
-holds CLAMP and FAST for 30 clocks and then raises READY, 32 clocks after the release.
+holds the gain cells' trims at their centre (TRST) until 19 clocks after the release, runs their
+fast loops (SETTLE) until 27, holds CLAMP and FAST for 30 clocks after EN and then raises READY,
+32 clocks after the release. `doc/datasheet.md` has the whole sequence, the gain law and the
+curves.
 
 ## Layout of the repository
 
@@ -142,8 +151,10 @@ holds CLAMP and FAST for 30 clocks and then raises READY, 32 clocks after the re
 | `runs/` | the configuration of the recorded runs and the script that writes `doc/runs` |
 | `spice/dulcet_echo.spice` | the top level: `dulcet_echo`, its per-leaf-supply form and the analog core |
 | `rtl/dulcet_ctrl.sv`, `syn/` | the sequencer and its route to a SPICE netlist of kit cells |
-| `benches/` | signoff's benches; `benches/blocks/` holds the leaves' own benches |
+| `model/` | the real-number SystemVerilog model of the macro around the sequencer |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and the script behind `make flow` |
+| `benches/` | signoff's benches; `benches/blocks/` holds the leaves' own benches, `benches/model/` the model bench, `benches/curves/` the datasheet's curves |
 | `sim/` | the design runs behind `make sim` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | testbenches, measurement tests, test cases and planted faults |
-| `doc/` | design notes, the design review and pictures of the drawn cells |
+| `doc/` | the datasheet, design notes, the design review, recorded runs and pictures |
