@@ -7,6 +7,7 @@ a DC level and a linear drift, so a slowly settling output offset does not leak 
 """
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -125,9 +126,15 @@ def settle_figures(args):
     mask = window(time, time[-1] - period, args.freq, 1)
     grid = np.linspace(time[mask][0], time[mask][-1], 4000)
     offset = np.interp(grid, time[mask], vout_all[mask]).mean()
-    return {f"{args.prefix}t_wake_ns": (settled - args.release) * 1e9,
-            f"{args.prefix}final_gain_db": final,
-            f"{args.prefix}final_offset_mv": offset * 1e3}
+    figures = {f"{args.prefix}t_wake_ns": (settled - args.release) * 1e9,
+               f"{args.prefix}final_gain_db": final,
+               f"{args.prefix}final_offset_mv": offset * 1e3}
+    # A wake-up can settle on a wrong gain, so the final gain is also held to the code. A run
+    # swept over codes by signoff carries its own code in SIGNOFF_CODE.
+    if args.code is not None:
+        code = float(os.environ.get("SIGNOFF_CODE", args.code))
+        figures[f"{args.prefix}final_gain_err_db"] = abs(final - code)
+    return figures
 
 
 def offset_figures(args):
@@ -221,6 +228,7 @@ def main(argv=None):
     settle.add_argument("--release", type=float, required=True, help="time of the release, s")
     settle.add_argument("--tolerance", type=float, default=0.5, help="dB")
     settle.add_argument("--steps", type=int, default=10, help="windows per period")
+    settle.add_argument("--code", type=float, help="gain code in dB, to print the final gain's error")
     settle.add_argument("--input", type=int, default=1)
     settle.add_argument("--output", type=int, default=2)
     settle.add_argument("--prefix", default="")

@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 import tempfile
@@ -106,6 +107,21 @@ class Spectrum(unittest.TestCase):
             self.assertLessEqual(figures["t_wake_ns"], (step - 0.1e-6) * 1e9 + 220)
             self.assertAlmostEqual(figures["final_gain_db"], 20.0, places=2)
         self.assertAlmostEqual(results[1] - results[0], 300, delta=25)
+
+    def test_settle_holds_the_final_gain_to_the_code(self):
+        vout = np.where(self.time > 0.6e-6, self.tone(0.2), self.tone(0.001))
+        record = write_record(self.dir / "r.txt", self.time, self.tone(0.01), vout)
+        for code_db, wanted in ((40, 13.98), (20, 6.02), (26, 0.02)):
+            code, figures = run("settle", record, "--freq", FREQ, "--release", 0.1e-6, "--code", code_db)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["final_gain_err_db"], wanted, delta=0.02)
+        code, figures = run("settle", record, "--freq", FREQ, "--release", 0.1e-6)
+        self.assertNotIn("final_gain_err_db", figures)
+        swept = subprocess.run([sys.executable, str(SCRIPT), "settle", str(record), "--freq", str(FREQ),
+                                "--release", "1e-7", "--code", "40"], capture_output=True, text=True,
+                               env={**os.environ, "SIGNOFF_CODE": "20"})
+        self.assertEqual(swept.returncode, 0)
+        self.assertIn("final_gain_err_db = 6.0", swept.stdout)
 
     def test_settle_fails_when_still_moving(self):
         vout = self.tone(0.1) * (1 + 2 * self.time / 2e-6)
