@@ -357,8 +357,14 @@ recorded attempts for the pending rows.
   is within 1.1 to 2.1 dB at every corner. The wake bench now also prints the final gain's error
   against the code, held to 1.0 dB by the project row `wake_gain`. At ff the probe shows cell 2's
   output node at 1.73 V against its replica's 1.17 V while its fast loop runs, with its trim at
-  the rail, and the node comes back only after SETTLE falls; the cause at ss was not found in
-  this revision.
+  the rail, and the node comes back only after SETTLE falls. At ss, code 40, the probe of the same
+  `wake` run shows a second DC state that the AC benches' operating point never finds: from 550 ns
+  on, cell 2's output node sits 170 to 190 mV above its replica with its trim at the rail, cell 3
+  then carries too little, and the output stage's inputs sit at 20 to 50 mV instead of about
+  0.87 V, where cell 3's outputs no longer act, so the gain is 18.5 dB. No loop of the design sees
+  the output stage's input level, so nothing pulls the chain out of that state. Not mended: a
+  next revision needs either a loop on that level or a start-up order in which cell 3 and the
+  output stage are settled before cell 2's fast loop runs.
 - **Tried and dropped: other lengths of the fast phase.** With the trims held to 19 clocks and
   SETTLE back at 24 clocks, `func` read 4.94 dB at ss and 1.16 dB at ff, and `wake` at tt settled
   on 12.5 dB at code 40. With no fast phase at all after wake-up (the trims held to 27 clocks and
