@@ -205,7 +205,7 @@ def wake_curves(out):
         t_ready = spectrum.crossing(time, ready, 0.9)
         settle = spectrum.settle_figures(argparse.Namespace(
             record=path, freq=TONE_HZ, release=WAKE_RELEASE_S, tolerance=0.5, steps=10,
-            input=1, output=2, prefix=""))
+            input=1, output=2, prefix="", code=None))
         period = 1 / TONE_HZ
         windows = []
         for start in np.arange(WAKE_RELEASE_S, time[-1] - period + WAKE_WINDOW_STEP_S / 2, WAKE_WINDOW_STEP_S):
