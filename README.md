@@ -26,15 +26,16 @@ runs the wake-up.
 ## Results
 
 The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`) on
-a clean clone of commit c449d42, with an empty HOME and PDK_ROOT unset; that run took 58
+a clean clone of commit a7773b4, with an empty HOME and PDK_ROOT unset; that run took 58
 minutes, over the 30 that CI aims at. The two gain cells are simulated as extracted from their
 drawn layouts (capacitance only); the other leaves are schematics with estimated wire loads, and
 the sequencer is its netlist of kit cells. signoff's table words every row "on the schematic".
-Rows that are missed or not measured are listed with their reasons in `signoff/pending`, and the
-design notes (`doc/design_notes.md`) give the causes. The drawn cells' own configurations pass
-DRC and LVS and miss their one row each (`cell_gain_error`). The recorded runs in `doc/runs`
-(block benches at the crossings, and the wake-up with 12 mismatch samples at tt) name their own
-commands and commits.
+The model rows compare the real-number model with the same transistors, and the logic and flow
+rows come from the sequencer's RTL and its routed layout. Rows that are missed are listed with
+their reasons in `signoff/pending`, and the design notes (`doc/design_notes.md`) give the causes.
+The drawn cells' own configurations pass DRC and LVS and miss their one row each
+(`cell_gain_error`). The datasheet (`doc/datasheet.md`) has the curves, the gain law and the
+wake-up sequence. The recorded runs in `doc/runs` name their own commands and commits.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,31 +45,32 @@ commands and commits.
 | HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -38.543 | dBc | ff | -44.429 | -38.543 | missed on the schematic |
 | HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -38.543 | dBc | ff | -44.429 | -38.543 | missed on the schematic (stretch) |
 | Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 29.089 | nV/rtHz | ss temp=85 | 29.089 | 29.089 | missed on the schematic |
-| Supply power at +40 dB | at most 12 | 8.384 | mW | tt | 8.384 | 8.384 | met on the schematic |
-| Power-down supply current, clock running | at most 5 | 4.7494 | uA | ff | 4.7494 | 4.7494 | met on the schematic |
-| PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 1300 | ns | tt | 820 | 1300 | missed on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 1.2697 | dB | tt | 1.2697 | 1.2697 | missed on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 13.685 | dB | ss | 1.2697 | 13.685 | missed on the schematic |
+| Supply power at +40 dB | at most 12 | 8.3844 | mW | tt | 8.3844 | 8.3844 | met on the schematic |
+| Power-down supply current, clock running | at most 5 | 4.7496 | uA | ff | 4.7496 | 4.7496 | met on the schematic |
+| PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 1280 | ns | ff | 820 | 1280 | missed on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 1.508 | dB | tt | 1.508 | 1.508 | missed on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 2.0885 | dB | ff | 1.1297 | 2.0885 | missed on the schematic |
 | Phase margin of the input stage feedback amplifier loop | at least 45 | 47.112 | deg | ff | 47.112 | 49.095 | met on the schematic |
 | Phase margin of the output common-mode feedback loop | at least 45 | 66.877 | deg | ff | 66.877 | 67.638 | met on the schematic |
 | Phase margin of the bias generator feedback loop | at least 45 | 73.378 | deg | ss | 73.378 | 77.119 | met on the schematic |
 | Bias generator start-up from all nodes at 0 V: PD release to 50 uA output within 5 percent | at most 400 | 84.247 | ns | ss | 51.542 | 84.247 | met on the schematic |
-| Real-number model against transistors: gain at 10 MHz, every tested code | at most 0.3 |  | dB |  |  |  | not measured |
-| Self-checking sequencer bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Real-number model against transistors: gain at 10 MHz, every tested code | at most 0.3 | 0.1214 | dB | ff | 0.0263 | 0.1214 | met on the schematic |
+| Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Stock OpenROAD flow on sky130hd: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Stock OpenROAD flow on sky130hd: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow corner, 5 percent derate | at least 0 | 6.1701 | ns | tt | 6.1701 | 6.1701 | met |
+| Worst hold slack, slow corner, 5 percent derate | at least 0 | 0.4126 | ns | tt | 0.4126 | 0.4126 | met |
+| Worst setup slack, fast corner, 5 percent derate | at least 0 | 8.5409 | ns | tt | 8.5409 | 8.5409 | met |
+| Worst hold slack, fast corner, 5 percent derate | at least 0 | 0.1711 | ns | tt | 0.1711 | 0.1711 | met |
 | Icarus testbench of the sequencer over all 64 codes: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Gain at code 40 at the end of the wake-up run against 40 dB | at most 1 | 21.454 | dB | ss | 1.3059 | 21.454 | missed on the schematic |
 | Output common mode against AVDD/2 at codes 0 and 40 | at most 50 | 67.079 | mV | ff | 14.413 | 67.079 | missed on the schematic |
 | Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 23.826 | % | tt sample 1 | 4.8498 | 23.826 | met on the schematic |
 | Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.2588 | dB | ff | 1.9544 | 2.2588 | missed on the schematic |
 | Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.2752 | dB | ff | 1.9529 | 2.2752 | missed on the schematic |
 | Share of R_in taken by its triode device, input common mode 0.85 to 0.95 V | at most 1 | 0.66767 | % | ss | 0.54625 | 0.66767 | met on the schematic |
-| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 22.669 | mV | ss | 0.61469 | 22.669 | met on the schematic |
-| Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 13.191 | mV | ss | 0.0088976 | 13.191 | met on the schematic |
+| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 13.305 | mV | ss | 11.238 | 13.305 | met on the schematic |
+| Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 6.4674 | mV | ff | 0.017005 | 6.4674 | met on the schematic |
 | Least Vds - Vdsat of every saturated device of every leaf at both peaks of a full-scale echo, codes 0 and 40, input common mode 0.85 and 0.95 V | at least 50 | -222.92 | mV | ff | -222.92 | -50.234 | missed on the schematic |
 | Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 7.153 | ns | ss | 6.7861 | 7.153 | met on the schematic |
 | Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 18.205 | mV | ss | 15.996 | 18.205 | met on the schematic |
@@ -78,6 +80,7 @@ commands and commits.
 | Output stage alone: HD3 at 5 MHz with the string ends at VOCM +/- 0.22 V (tap 0) and at 0.5 Vpp out (tap 5), steady state | at most -60 | -70.07 | dBc | ss | -71.033 | -70.07 | met on the schematic |
 | Offset servo's corner while FAST is high | at least 4000 | 4784.2 | kHz | ss | 4784.2 | 5955 | met on the schematic |
 | Offset servo's corner in normal running | at most 50 | 27.337 | kHz | ss | 21.954 | 27.337 | met on the schematic |
+| Model: largest departure of a 1 dB step from 1 dB over codes 0 to 40 | at most 0.5 | 0.383 | dB | tt | 0.383 | 0.383 | met on the schematic |
 
 ## Running it
 
