@@ -129,11 +129,9 @@ def settle_figures(args):
     figures = {f"{args.prefix}t_wake_ns": (settled - args.release) * 1e9,
                f"{args.prefix}final_gain_db": final,
                f"{args.prefix}final_offset_mv": offset * 1e3}
-    # A wake-up can settle on a wrong gain, so the final gain is also held to the code. A run
-    # swept over codes by signoff carries its own code in SIGNOFF_CODE.
+    # A wake-up can settle on a wrong gain, so the final gain is also held to the code.
     if args.code is not None:
-        code = float(os.environ.get("SIGNOFF_CODE", args.code))
-        figures[f"{args.prefix}final_gain_err_db"] = abs(final - code)
+        figures[f"{args.prefix}final_gain_err_db"] = abs(final - args.code)
     return figures
 
 
@@ -249,6 +247,9 @@ def main(argv=None):
     wake.add_argument("--output", type=int, default=2)
 
     args = parser.parse_args(argv)
+    # A run that signoff sweeps over codes carries its own code in SIGNOFF_CODE.
+    if args.command == "settle" and args.code is not None and "SIGNOFF_CODE" in os.environ:
+        args.code = float(os.environ["SIGNOFF_CODE"])
     run = {"gain": gain_figures, "hd3": hd3_figures, "settle": settle_figures,
            "offset": offset_figures, "wake-offset": wake_offset_figures}[args.command]
     try:

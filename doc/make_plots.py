@@ -2,7 +2,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -12,6 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import spectrum  # noqa: E402  tone fits shared with the transient benches
+sys.path.insert(0, str(ROOT / "runs"))
+import record as run_record  # noqa: E402  the tree state that every record names
 
 CLOCK_MHZ = 50
 HD3_CODES = (0, 10, 20, 30, 40)
@@ -230,16 +231,10 @@ def wake_curves(out):
 
 
 def tree_state(started):
-    commit = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0 or len(commit.stdout.split()) != 2:
-        raise TableError("git gives no commit for the record")
-    name, committed = commit.stdout.split()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    state = f"commit {name}" + (" with uncommitted changes" if dirty else "")
-    if int(committed) > started:
-        state += " (made after the runs had started, which ran on the tree before it)"
-    return state
+    try:
+        return run_record.tree_state(started)
+    except run_record.TreeError as error:
+        raise TableError(str(error)) from None
 
 
 def listing(names):

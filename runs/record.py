@@ -8,6 +8,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+class TreeError(Exception):
+    pass
+
+
+def tree_state(started=None):
+    """The commit that a record names, and whether the tree had changes or a newer commit."""
+    commit = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0 or len(commit.stdout.split()) != 2:
+        raise TreeError("git gives no commit for the record")
+    name, committed = commit.stdout.split()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    state = f"commit {name}" + (" with uncommitted changes" if dirty else "")
+    if started is not None and int(committed) > started:
+        state += " (made after the runs had started, which ran on the tree before it)"
+    return state
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("outs", nargs="+", help="the --out folders of signoff sim runs")
@@ -29,10 +47,11 @@ def main(argv=None):
             return 1
         tables.append(table.read_text().strip())
         rows += found
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    try:
+        state = tree_state()
+    except TreeError as error:
+        print(f"record.py: {error}", file=sys.stderr)
+        return 1
     netlists = sorted({row["netlist"] for row in rows})
 
     lines = [f"# {args.title}", "",

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "runs"))
+import record as run_record  # noqa: E402  the tree state that every record names
 CODES = range(41)
 COLUMNS = ("gain_db", "gain_err_db", "step_db")
 STEP_LIMIT_DB = 0.5      # row model_step
@@ -68,10 +69,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    try:
+        state = run_record.tree_state()
+    except run_record.TreeError as error:
+        print(f"sweep_record.py: {error}", file=sys.stderr)
+        return 1
 
     results = {corner: corner_result(args.out, corner) for corner in corners}
     figures = {(row["row"], row["where"]): row["value"] for row in read_rows(args.out)}
