@@ -185,19 +185,22 @@ out of reach yet.
 - **Gain error, flatness and the input common-mode rows.** The extracted gain cells droop at a
   current gain of 4. The wiring's capacitance loads the nodes that must follow the input (switched
   cascode gates, shifted gates, unit gates and outputs), and the cells' trims span less than the
-  three-sigma mismatch at that gain, so a mismatch sample can run its trim to the end. On the
-  schematic the gain error at code 40 is 1.34 dB and the flatness 0.21 dB at tt.
+  three-sigma mismatch at that gain, so a mismatch sample can run its trim to the end. With every
+  leaf as its schematic (`signoff sim signoff/dulcet_echo.toml gain --corner tt --schematic`, in
+  the design notes) the gain error at code 40 is 1.34 dB and the flatness 0.21 dB at tt.
 - **HD3 at the macro's outputs and in each gain cell alone.** The PMOS cell's diode and its first
   unit reach triode at the current peak, and the diode's nonlinear gate charge adds distortion.
   The NMOS cell's HD3 is set by the capacitance on its output. The input stage and the output
   stage each meet their own -60 dBc at the three corners, but at two crossings of the ranges (fast,
   hot and 1.71 V, and slow, cold with low passives) the input stage reads -57.8 and -58.7 dBc
   (`doc/runs/crossings.md`).
-- **Noise.** The input stage gives about 20 to 21 nV/rtHz and cell 1 about 15 against its
-  budget of 10.5. In the kit's models nfet_01v8_lvt has a thermal noise factor of 1.5 to 1.7.
+- **Noise.** In the noise bench's per-device shares at ss and 85 C (the CI run above, extracted
+  core) the input stage gives 21.3 nV/rtHz and cell 1 17.8 against its budget of 10.5. In the
+  kit's models nfet_01v8_lvt has a thermal noise factor of 1.5 to 1.7.
 - **Wake-up and the main function after wake-up.** The sequencer holds the cells' trims at their
-  centre (TRST) until 19 clocks after PD release and runs their fast loops until 27 clocks. The
-  gain at code 20 after wake-up is then within 1.13 to 2.09 dB at the three corners, and at tt the
+  centre (TRST) until 19 clocks after PD release and runs their fast loops until 27 clocks. In the
+  CI run above (extracted core, with the sequencer) the gain at code 20 after wake-up is then
+  within 1.13 to 2.09 dB at the three corners, and at tt the
   gain at code 40 settles at 38.69 dB by 820 ns. At ss and ff the gain at code 40 settles on a
   wrong value (18.5 and 31.9 dB): at ss the chain lands in a second DC state in which the output
   stage's inputs sit near 0 V, which no loop of the design sees, and at ff cell 2's output node
@@ -208,8 +211,8 @@ out of reach yet.
 - **Headroom.** The PMOS cells' cascoded diode does not fit inside its own source-gate voltage at
   168 uA and ff.
 
-The real-number model agrees with the transistors within 0.12 dB at the five tested codes at
-every corner. Over all 41 codes its step into code 12, where cell 3 goes to a gain of 4, is
+In the CI run above the real-number model agrees with the transistors within 0.12 dB at the five
+tested codes at every corner. In `make sweep-all` (commit 399e561, model) over all 41 codes its step into code 12, where cell 3 goes to a gain of 4, is
 0.516 dB from 1 dB at ff against the project's 0.5 dB, which CI judges at tt (0.383 dB); the
 whole sweep is recorded under [Curves](#curves).
 
@@ -258,8 +261,8 @@ clamped part leaves the window.
 The two gain cells are drawn as common-centroid arrays of their units, with dummies at the array
 ends, and extracted with capacitance only. Each has its own configuration, which checks DRC and LVS
 and holds the cell's current gain at 10 MHz against 20 log A within 0.1 dB at A = 1, 2 and 4. Both
-pass DRC and LVS and miss that row. In the clean-clone CI run of commit 97e91b1 the PMOS cell read
-0.35 to 0.46 dB and the NMOS cell 0.32 to 0.36 dB.
+pass DRC and LVS and miss that row. In the clean-clone CI run of commit a7773b4 (extracted cells)
+the PMOS cell read 0.35 to 0.46 dB and the NMOS cell 0.32 to 0.36 dB.
 
 | PMOS cell (vga_gain_cell_p, cells 1 and 3) | NMOS cell (vga_gain_cell_n, cell 2) |
 |---|---|

@@ -397,3 +397,28 @@ recorded attempts for the pending rows.
 - **The noise plot is not always `noise1`.** Under signoff's HSPICE-compatible settings the
   spectral plot took another number. The noise benches read the current plot after `noise`, and
   pass a summary count so that each device's parts are stored.
+- **The design run of `make sim` passed the core one port too few.** `sim/small_signal.sp` had
+  not been given SETTLE when the core gained it, so its instance was short by one port. It was
+  found when the core gained TRST, and the deck now passes both.
+- **The datasheet's wake curve reader broke on a new argument.** The settle measurement gained
+  its code argument for row `wake_gain`, and `doc/make_plots.py` built its own argument set
+  without it, so one own test failed in the clean-clone CI run of d6289a6. The reader now passes
+  the argument, and CI was run again on a7773b4.
+
+## Model, logic and flow
+
+- **Cell 3 into a held node read the wrong gain.** The model bench first loaded cell 3 with an
+  ideal held node, where it reads 3.89 at A = 4. Into the real output stage it reads 3.49, which
+  is what the whole macro shows, so the bench now loads cell 3 with `vga_output`.
+- **Ideal bias currents moved the model off the transistors at ff.** With an ideal 50 uA and a
+  fixed 105 uA upstream, `model.gain_diff_db` read 0.23 dB at ff, because the chain runs at 117
+  to 119 uA there (the bias follows VREF over a res_high_po resistor). The bench now takes its
+  currents from the real `vga_bias`, and the figure is 0.12 dB.
+- **Icarus 13 traps in the model.** `$isunknown` on a concatenation of the cell bits returned
+  true for known bits, so the model tests unknowns with a reduction XOR against X. A string array
+  as a localparam is refused, so the parameter names are a module array.
+- **The flow's DRC report is empty when routing is clean.** `5_route_drc.rpt` is left at 0 bytes,
+  so the flow script counts its entries and requires the count to match the router's last
+  violation count in its log; a disagreement fails. The stock flow also skips steps whose outputs
+  look current after `config.mk` changes, so the script clears its own result folders first.
+
