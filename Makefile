@@ -93,9 +93,11 @@ pictures: $(LAYOUTS)
 # RECORDED RUNS
 # Too long for CI; each writes its table to doc/runs with the command and commit.
 RUNS := runs/dulcet_echo_runs.toml
-# The corners, steps and cores of the recorded runs; a record names the command that made it.
+# The corners, steps, mismatch samples and cores of the recorded runs; a record names the command
+# that made it.
 RUN_CORNERS ?= tt,ss,ff
 RUN_STEPS ?= 1,2,3
+RUN_SAMPLES ?= 12
 RUN_JOBS ?= 4
 
 wake-mismatch: build
@@ -104,11 +106,11 @@ wake-mismatch: build
 		--title "Wake-up with 12 mismatch samples, codes 20 and 40"
 
 coarse-steps: build
-	signoff sim $(RUNS) coarse_step_long --corner $(RUN_CORNERS) --samples 12 --at step=$(RUN_STEPS) --at tstop=3.1e-6 \
+	signoff sim $(RUNS) coarse_step_long --corner $(RUN_CORNERS) --samples $(RUN_SAMPLES) --at step=$(RUN_STEPS) --at tstop=3.1e-6 \
 		-j $(RUN_JOBS) --out build/runs/coarse_steps || true
 	$(PYTHON) runs/record.py build/runs/coarse_steps doc/runs/coarse_steps.md \
-		--command "make coarse-steps RUN_CORNERS=$(RUN_CORNERS) RUN_STEPS=$(RUN_STEPS)" \
-		--title "Coarse steps 35 to 36, 17 to 18 and 5 to 6 with 12 mismatch samples"
+		--command "make coarse-steps RUN_CORNERS=$(RUN_CORNERS) RUN_STEPS=$(RUN_STEPS) RUN_SAMPLES=$(RUN_SAMPLES)" \
+		--title "Coarse steps 35 to 36, 17 to 18 and 5 to 6, $(RUN_SAMPLES) mismatch samples"
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 CROSSINGS := ss_hv,ff_lv,ss_lrc,ff_hrc

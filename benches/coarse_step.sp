@@ -1,4 +1,4 @@
-dulcet-echo output DC after wake-up and after a coarse gain step, 2 MHz echo at full scale
+dulcet-echo output DC and gain across a coarse gain step, 2 MHz echo at full scale
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/vga_bias.spice
 .include ../build/xschem/vga_input.spice
@@ -7,12 +7,13 @@ dulcet-echo output DC after wake-up and after a coarse gain step, 2 MHz echo at 
 .include ../build/xschem/vga_output.spice
 .include ../build/ctrl/dulcet_ctrl.spice
 .include ../spice/dulcet_echo.spice
-.param vdd=1.8 fsig=2meg step=1 tstop=2.1u
+.param vdd=1.8 fsig=2meg step=1 tstop=2.4u
 .csparam stop={tstop}
 
 * STEPS
 * Step 1 is 35 to 36 dB (cell 1 from 6 to 12 dB), step 2 is 17 to 18 dB (cell 2 from 0 to 6 dB),
-* step 3 is 5 to 6 dB (cell 3 from 0 to 6 dB). The code changes at 1.3 us.
+* step 3 is 5 to 6 dB (cell 3 from 0 to 6 dB). The code changes at 1.3 us. The gain is read over
+* the period before the change and over the period that ends 1.1 us after it.
 .param stepno={step}
 .param from={35 - 18*(stepno - 1) + 6*floor(stepno/3)} to={from + 1}
 

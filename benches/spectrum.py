@@ -109,15 +109,7 @@ def settle_figures(args):
     if end < args.release + 3 * period:
         raise RecordError("record ends less than four periods after the release")
     starts = np.arange(args.release, end + step / 2, step)
-    gains = []
-    for start in starts:
-        mask = window(time, start, args.freq, 1)
-        vin = tones(time[mask], vin_all[mask], args.freq)[0]
-        vout = tones(time[mask], vout_all[mask], args.freq)[0]
-        if vin <= 0:
-            raise RecordError(f"no input tone at {start:.4g} s")
-        gains.append(20 * math.log10(max(vout, 1e-30) / vin))
-    gains = np.array(gains)
+    gains = np.array([tone_gain(time, vin_all, vout_all, start, args.freq, 1) for start in starts])
     final = gains[-1]
     off = np.nonzero(np.abs(gains - final) > args.tolerance)[0]
     settled = args.release if len(off) == 0 else starts[off[-1]] + period
@@ -149,6 +141,31 @@ def offset_figures(args):
         figures[f"dc_{label}_mv"] = level * 1e3
         worst = level if worst is None else max(worst, level)
     figures["dc_mv"] = worst * 1e3
+    return figures
+
+
+def tone_gain(time, vin_all, vout_all, start, frequency, periods):
+    mask = window(time, start, frequency, periods)
+    vin = tones(time[mask], vin_all[mask], frequency)[0]
+    vout = tones(time[mask], vout_all[mask], frequency)[0]
+    if vin <= 0:
+        raise RecordError(f"no input tone at {start:.4g} s")
+    return 20 * math.log10(max(vout, 1e-30) / vin)
+
+
+def step_figures(args):
+    """Output DC in whole periods, as offset does, and the gain's change across a gain step."""
+    figures = offset_figures(args)
+    names, data = read_record(args.record)
+    time = data[:, 0]
+    vin_all = column(names, data, args.input)
+    vout_all = column(names, data, args.output)
+    before = tone_gain(time, vin_all, vout_all, args.before, args.freq, args.periods)
+    after = tone_gain(time, vin_all, vout_all, args.after, args.freq, args.periods)
+    figures["gain_before_db"] = before
+    figures["gain_after_db"] = after
+    figures["step_db"] = after - before
+    figures["step_err_db"] = abs(after - before - args.change)
     return figures
 
 
@@ -238,6 +255,17 @@ def main(argv=None):
     offset.add_argument("--periods", type=int, default=1)
     offset.add_argument("--output", type=int, default=2)
 
+    step = commands.add_parser("step", help="output DC over whole periods and the gain's change across a step")
+    step.add_argument("record")
+    step.add_argument("windows", nargs="+", help="LABEL=START of a DC window, start in s")
+    step.add_argument("--freq", type=float, required=True)
+    step.add_argument("--periods", type=int, default=1)
+    step.add_argument("--before", type=float, required=True, help="start of the gain window before the step, s")
+    step.add_argument("--after", type=float, required=True, help="start of the gain window after the step, s")
+    step.add_argument("--change", type=float, required=True, help="nominal change of the gain, dB")
+    step.add_argument("--input", type=int, default=1)
+    step.add_argument("--output", type=int, default=2)
+
     wake = commands.add_parser("wake-offset", help="output DC after READY in several records, and the worst")
     wake.add_argument("records", nargs="+", help="LABEL=FILE@FREQ, the tone's frequency in Hz")
     wake.add_argument("--ready-column", type=int, required=True)
@@ -251,7 +279,7 @@ def main(argv=None):
     if args.command == "settle" and args.code is not None and "SIGNOFF_CODE" in os.environ:
         args.code = float(os.environ["SIGNOFF_CODE"])
     run = {"gain": gain_figures, "hd3": hd3_figures, "settle": settle_figures,
-           "offset": offset_figures, "wake-offset": wake_offset_figures}[args.command]
+           "offset": offset_figures, "step": step_figures, "wake-offset": wake_offset_figures}[args.command]
     try:
         figures = run(args)
     except (RecordError, ValueError) as error:

@@ -147,6 +147,48 @@ class Spectrum(unittest.TestCase):
             self.assertAlmostEqual(figures["dc_b_mv"], 20.0, delta=0.2)
             self.assertAlmostEqual(figures["dc_mv"], 40.0, delta=0.2)
 
+    # GAIN ACROSS A STEP
+    def step_record(self, before, after, dc=0.0):
+        gain = np.where(self.time < 1e-6, before, after)
+        vout = gain * self.tone(0.01, freq=2e6) + dc
+        return write_record(self.dir / "r.txt", self.time, self.tone(0.01, freq=2e6), vout)
+
+    def test_step_of_one_db(self):
+        record = self.step_record(10.0, 10.0 * 10 ** (1 / 20), dc=0.004)
+        code, figures = run("step", record, "after=1.2e-6", "--freq", 2e6, "--before", 0.4e-6,
+                            "--after", 1.4e-6, "--change", 1)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_before_db"], 20.0, places=2)
+        self.assertAlmostEqual(figures["step_db"], 1.0, places=2)
+        self.assertAlmostEqual(figures["step_err_db"], 0.0, places=2)
+        self.assertAlmostEqual(figures["dc_mv"], 4.0, delta=0.1)
+
+    def test_step_the_wrong_way_reads_two_db_off(self):
+        record = self.step_record(10.0, 10.0 * 10 ** (-1 / 20))
+        code, figures = run("step", record, "after=1.2e-6", "--freq", 2e6, "--before", 0.4e-6,
+                            "--after", 1.4e-6, "--change", 1)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["step_db"], -1.0, places=2)
+        self.assertAlmostEqual(figures["step_err_db"], 2.0, places=2)
+
+    def test_step_into_a_dead_output(self):
+        record = self.step_record(10.0, 0.005)
+        code, figures = run("step", record, "after=1.2e-6", "--freq", 2e6, "--before", 0.4e-6,
+                            "--after", 1.4e-6, "--change", 1)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["step_db"], -66.0, delta=0.1)
+
+    def test_step_window_outside_the_record_fails(self):
+        record = self.step_record(10.0, 10.0)
+        code, _ = run("step", record, "after=1.2e-6", "--freq", 2e6, "--before", 0.4e-6,
+                      "--after", 1.9e-6, "--change", 1)
+        self.assertNotEqual(code, 0)
+
+    def test_step_without_the_gain_windows_fails(self):
+        record = self.step_record(10.0, 10.0)
+        code, _ = run("step", record, "after=1.2e-6", "--freq", 2e6, "--change", 1)
+        self.assertNotEqual(code, 0)
+
     def test_wake_offset_after_ready(self):
         ready = np.where(self.time > 0.4e-6, 1.8, 0.0)
         vout = self.tone(0.25, freq=2e6) + np.where(self.time > 0.45e-6, 0.03, -0.2)
