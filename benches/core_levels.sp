@@ -9,7 +9,6 @@ venb enb 0 0
 vclamp clamp 0 0
 vfast fast 0 0
 vsettle settle 0 0
-vtrst trst 0 0
 vc1_0 c1_0 0 {vdd*min(steps1, 1)}
 vc1_1 c1_1 0 {vdd*floor(steps1/2)}
 vc2_0 c2_0 0 {vdd*min(steps2, 1)}

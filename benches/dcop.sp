@@ -32,13 +32,13 @@ xbias avdd 0 vref en enb ib_in ib_g1 ib_g2 ib_g3 ib_out vga_bias
 xin avdd 0 vinp vinn i0p i0n ib_in fast en enb vga_input
 vm1p i0p m1p 0
 vm1n i0n m1n 0
-xg1 avdd 0 m1p m1n i1p i1n ib_g1 c1_0 c1_1 settle enb en enb vga_gain_cell_p
+xg1 avdd 0 m1p m1n i1p i1n ib_g1 c1_0 c1_1 settle en enb vga_gain_cell_p
 vm2p m2p i1p 0
 vm2n m2n i1n 0
-xg2 avdd 0 m2p m2n i2p i2n ib_g2 c2_0 c2_1 settle enb en enb vga_gain_cell_n
+xg2 avdd 0 m2p m2n i2p i2n ib_g2 c2_0 c2_1 settle en enb vga_gain_cell_n
 vm3p i2p m3p 0
 vm3n i2n m3n 0
-xg3 avdd 0 m3p m3n i3p i3n ib_g3 c3_0 c3_1 settle avdd en enb vga_gain_cell_p
+xg3 avdd 0 m3p m3n i3p i3n ib_g3 c3_0 c3_1 settle en enb vga_gain_cell_p
 xout avdd 0 i3p i3n voutp voutn ib_out tap0 tap1 tap2 tap3 tap4 tap5 clamp fast en enb vga_output
 cw0p i0p 0 20f
 cw0n i0n 0 20f

@@ -27,7 +27,7 @@ rlnan ln vinn 100
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
-xdut vinp vinn voutp voutn vref en enb clamp fast settle trst c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
+xdut vinp vinn voutp voutn vref en enb clamp fast settle c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
 + tap0 tap1 tap2 tap3 tap4 tap5 avdd avdd avdd avdd avdd avdd 0 dulcet_echo_core
 
 .control

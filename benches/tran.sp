@@ -34,7 +34,7 @@ rlnan ln vinn 100
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p
 
-xdut vinp vinn voutp voutn vref en enb clamp fast settle trst c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
+xdut vinp vinn voutp voutn vref en enb clamp fast settle c1_0 c1_1 c2_0 c2_1 c3_0 c3_1
 + tap0 tap1 tap2 tap3 tap4 tap5 avdd_bias avdd_in avdd_g1 avdd_g2 avdd_g3 avdd_out 0 dulcet_echo_core
 
 * SEQUENCER AT THE SAME CODE
@@ -51,7 +51,7 @@ vcode5 q5 0 {vdd*floor(code/32)}
 vpd pds 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 rpd pds pd 1k
 xctrl s1_0 s1_1 s2_0 s2_1 s3_0 s3_1 sclamp clk sen senb sfast q0 q1 q2 q3 q4 q5 pd sready
-+ ssettle stap0 stap1 stap2 stap3 stap4 stap5 strst dvdd 0 dulcet_ctrl
++ ssettle stap0 stap1 stap2 stap3 stap4 stap5 dvdd 0 dulcet_ctrl
 
 .control
 set num_threads=1

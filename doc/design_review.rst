@@ -244,3 +244,22 @@ revision; the figures that the tests give are in the README's table and in ``sig
      - minor
      - Budget line restated at 7.5 nV/rtHz; total 22.2 nV/rtHz.
      - ``noise`` bench shares.
+
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - Code 35 to 36 with a 2 MHz echo: the cells' DC loops leave the chain in a dead DC state,
+       the gain falling 21.7 to 94.2 dB at the three corners.
+     - serious
+     - Self-referenced banks replace the loops, trims and TRST.
+     - Row ``coarse_step_gain``; ``make coarse-steps``.

@@ -438,7 +438,7 @@ def rewrite(datasheet, name, body):
 
 # WAKE-UP SEQUENCE
 LOCALPARAM = re.compile(r"^\s*localparam\s+(?:int|logic\s*\[[^\]]*\])\s+(\w+)\s*=\s*([^;]+);", re.M)
-KNOWN_PARAMS = {"CLAMP_CYCLES", "FAST_CYCLES", "HOLD_CYCLES", "SETTLE_CYCLES", "STEP_SETTLE_CYCLES", "MAX_GAIN"}
+KNOWN_PARAMS = {"CLAMP_CYCLES", "FAST_CYCLES", "SETTLE_CYCLES", "STEP_SETTLE_CYCLES", "MAX_GAIN"}
 SYNC_EDGES = 2     # the two-flop synchroniser raises EN on the second edge
 
 
@@ -467,7 +467,7 @@ def wake_sequence(params):
     This is the one place that turns the sequencer's localparams into the datasheet's timing, and it
     follows the structure of the sequence and output registers in the RTL.
     """
-    clamp, hold, settle = params["CLAMP_CYCLES"], params["HOLD_CYCLES"], params["SETTLE_CYCLES"]
+    clamp, settle = params["CLAMP_CYCLES"], params["SETTLE_CYCLES"]
     fast, step_settle = params["FAST_CYCLES"], params["STEP_SETTLE_CYCLES"]
     # The code's first coarse change comes on the second gated edge and opens its own windows.
     if not 0 < step_settle < fast:
@@ -476,14 +476,11 @@ def wake_sequence(params):
         raise TableError("the settle phase must outlast the first coarse window and end inside the clamp")
     if not 2 + fast <= clamp:
         raise TableError("FAST of the first coarse change must end inside the clamp")
-    if not 0 < hold <= settle:
-        raise TableError("the trim hold must end inside the settle phase")
     wake = [
         ("EN rises and ENB falls: bias generator and leaves start", SYNC_EDGES),
         ("GAIN is first sampled", SYNC_EDGES + 1),
         ("Cell bits and tap follow the code", SYNC_EDGES + 2),
-        ("TRST falls: the cells' trims leave their centre", SYNC_EDGES + hold),
-        ("SETTLE falls: the cells' DC loops return to their slow filters", SYNC_EDGES + settle),
+        ("SETTLE falls: the cells' bank filters leave their short", SYNC_EDGES + settle),
         ("CLAMP and FAST fall, READY rises", SYNC_EDGES + clamp),
     ]
     running = [

@@ -87,13 +87,13 @@ module dulcet_echo_model (
   endtask
 
   // SEQUENCER
-  logic en, enb, clamp, fast, settle, trst;
+  logic en, enb, clamp, fast, settle;
   logic [1:0] c1, c2, c3;
   logic [5:0] tap;
 
   dulcet_ctrl sequencer (
       .CLK(CLK), .PD(PD), .GAIN(GAIN), .EN(en), .ENB(enb), .CLAMP(clamp), .FAST(fast),
-      .SETTLE(settle), .TRST(trst), .READY(READY), .C1(c1), .C2(c2), .C3(c3), .TAP(tap)
+      .SETTLE(settle), .READY(READY), .C1(c1), .C2(c2), .C3(c3), .TAP(tap)
   );
 
   // MODEL PARAMETERS

@@ -9,8 +9,7 @@ module dulcet_ctrl (
     output logic       ENB,
     output logic       CLAMP,
     output logic       FAST,
-    output logic       SETTLE,   // gain cells' DC loops fast
-    output logic       TRST,     // gain cells' trims held at their centre
+    output logic       SETTLE,   // gain cells' bank filters shorted
     output logic       READY,
     output logic [1:0] C1,       // {d1, d0} of gain cell 1
     output logic [1:0] C2,
@@ -20,9 +19,8 @@ module dulcet_ctrl (
 
   localparam int CLAMP_CYCLES = 30;
   localparam int FAST_CYCLES = 8;
-  localparam int HOLD_CYCLES = 17;        // after EN, so TRST falls 19 clocks after PD release
   localparam int SETTLE_CYCLES = 25;      // after EN, so SETTLE falls 27 clocks after PD release
-  localparam int STEP_SETTLE_CYCLES = 4;  // first clocks of FAST after a coarse step
+  localparam int STEP_SETTLE_CYCLES = 6;  // first clocks of FAST after a coarse step
   localparam logic [5:0] MAX_GAIN = 6'd40;
 
   // SYNCHRONISER
@@ -90,18 +88,15 @@ module dulcet_ctrl (
   logic [3:0] fast_count, fast_count_next;
   logic       clamp_next;
   logic       settle_next;
-  logic       hold_next;
   logic       coarse_change;
 
-  // The trims sit at their centre until the bias is up, so the cells' fast loops start from their
-  // operating point and not from a trim that is fully off, where their loop gain is near zero.
-  // FAST stays up through the clamp and for FAST_CYCLES clocks after each coarse step.
-  // The cells' loops settle in the first part of either window, while the input is still blanked.
+  // FAST stays up through the clamp and for FAST_CYCLES clocks after each coarse step. The cells'
+  // banks take their DC in the first part of either window, while the input is still blanked, so
+  // no bank filter ever holds a part of an echo.
   always_comb begin
     clamp_next      = CLAMP && (clamp_count != 5'(CLAMP_CYCLES - 1));
     coarse_change   = {cell1_bits, cell2_bits, cell3_bits} != {C1, C2, C3};
     fast_count_next = coarse_change ? 4'(FAST_CYCLES) : (fast_count != 4'd0) ? fast_count - 4'd1 : 4'd0;
-    hold_next       = CLAMP && clamp_count < 5'(HOLD_CYCLES - 1);
     settle_next     = (CLAMP && clamp_count < 5'(SETTLE_CYCLES - 1))
                    || (fast_count_next > 4'(FAST_CYCLES - STEP_SETTLE_CYCLES));
   end
@@ -114,7 +109,6 @@ module dulcet_ctrl (
       CLAMP        <= 1'b1;
       FAST         <= 1'b1;
       SETTLE       <= 1'b1;
-      TRST         <= 1'b1;
       READY        <= 1'b0;
       C1           <= '0;
       C2           <= '0;
@@ -132,7 +126,6 @@ module dulcet_ctrl (
       fast_count   <= fast_count_next;
       FAST         <= clamp_next || (fast_count_next != 4'd0);
       SETTLE       <= settle_next;
-      TRST         <= hold_next;
     end
   end
 

@@ -4,17 +4,16 @@
 * The leaves as the sequencer sees them. Small-signal benches drive this level from static
 * control levels, since an operating point leaves the sequencer's latches undecided.
 * Each leaf has its own supply port, so a bench can read the leaves' currents apart.
-.subckt dulcet_echo_core VINP VINN VOUTP VOUTN VREF EN ENB CLAMP FAST SETTLE TRST
+.subckt dulcet_echo_core VINP VINN VOUTP VOUTN VREF EN ENB CLAMP FAST SETTLE
 + C1_0 C1_1 C2_0 C2_1 C3_0 C3_1 TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5
 + AVDD_BIAS AVDD_IN AVDD_G1 AVDD_G2 AVDD_G3 AVDD_OUT AVSS
 xbias AVDD_BIAS AVSS VREF EN ENB ib_in ib_g1 ib_g2 ib_g3 ib_out vga_bias
 xin AVDD_IN AVSS VINP VINN i0p i0n ib_in FAST EN ENB vga_input
 
-* The cells alternate in polarity, so every output stack faces the far rail. Cell 3's trim stays
-* at its centre, because the output stage's CMFB and servo hold the string ends.
-xg1 AVDD_G1 AVSS i0p i0n i1p i1n ib_g1 C1_0 C1_1 SETTLE TRST EN ENB vga_gain_cell_p
-xg2 AVDD_G2 AVSS i1p i1n i2p i2n ib_g2 C2_0 C2_1 SETTLE TRST EN ENB vga_gain_cell_n
-xg3 AVDD_G3 AVSS i2p i2n i3p i3n ib_g3 C3_0 C3_1 SETTLE AVDD_G3 EN ENB vga_gain_cell_p
+* The cells alternate in polarity, so every output stack faces the far rail.
+xg1 AVDD_G1 AVSS i0p i0n i1p i1n ib_g1 C1_0 C1_1 SETTLE EN ENB vga_gain_cell_p
+xg2 AVDD_G2 AVSS i1p i1n i2p i2n ib_g2 C2_0 C2_1 SETTLE EN ENB vga_gain_cell_n
+xg3 AVDD_G3 AVSS i2p i2n i3p i3n ib_g3 C3_0 C3_1 SETTLE EN ENB vga_gain_cell_p
 xout AVDD_OUT AVSS i3p i3n VOUTP VOUTN ib_out TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 CLAMP FAST EN ENB vga_output
 
 * WIRE LOADS
@@ -46,8 +45,8 @@ xmacro VINP VINN VOUTP VOUTN VREF CLK PD GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 REA
 .subckt dulcet_echo_supplies VINP VINN VOUTP VOUTN VREF CLK PD GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 READY
 + AVDD_BIAS AVDD_IN AVDD_G1 AVDD_G2 AVDD_G3 AVDD_OUT AVSS DVDD DVSS
 xctrl C1_0 C1_1 C2_0 C2_1 C3_0 C3_1 CLAMP CLK EN ENB FAST GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 PD READY
-+ SETTLE TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 TRST DVDD DVSS dulcet_ctrl
-xcore VINP VINN VOUTP VOUTN VREF EN ENB CLAMP FAST SETTLE TRST C1_0 C1_1 C2_0 C2_1 C3_0 C3_1
++ SETTLE TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 DVDD DVSS dulcet_ctrl
+xcore VINP VINN VOUTP VOUTN VREF EN ENB CLAMP FAST SETTLE C1_0 C1_1 C2_0 C2_1 C3_0 C3_1
 + TAP_0 TAP_1 TAP_2 TAP_3 TAP_4 TAP_5 AVDD_BIAS AVDD_IN AVDD_G1 AVDD_G2 AVDD_G3 AVDD_OUT AVSS
 + dulcet_echo_core
 
@@ -58,5 +57,4 @@ cwenb ENB DVSS 30f
 cwclamp CLAMP DVSS 30f
 cwfast FAST DVSS 40f
 cwsettle SETTLE DVSS 30f
-cwtrst TRST DVSS 30f
 .ends

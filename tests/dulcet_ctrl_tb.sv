@@ -8,7 +8,7 @@ module dulcet_ctrl_tb;
   logic       clk = 1'b0;
   logic       pd = 1'b1;
   logic [5:0] gain = 6'd0;
-  logic en, enb, clamp, fast, settle, trst, ready;
+  logic en, enb, clamp, fast, settle, ready;
   logic [1:0] c1, c2, c3;
   logic [5:0] tap;
 
@@ -19,7 +19,7 @@ module dulcet_ctrl_tb;
 
   dulcet_ctrl dut (
       .CLK(clk), .PD(pd), .GAIN(gain), .EN(en), .ENB(enb), .CLAMP(clamp), .FAST(fast),
-      .SETTLE(settle), .TRST(trst), .READY(ready), .C1(c1), .C2(c2), .C3(c3), .TAP(tap)
+      .SETTLE(settle), .READY(ready), .C1(c1), .C2(c2), .C3(c3), .TAP(tap)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -69,26 +69,24 @@ module dulcet_ctrl_tb;
 
   // Every output is checked for X and Z at each falling edge once PD has been applied.
   always @(negedge clk) begin
-    if ((^{en, enb, clamp, fast, settle, trst, ready, c1, c2, c3, tap}) === 1'bx) begin
+    if ((^{en, enb, clamp, fast, settle, ready, c1, c2, c3, tap}) === 1'bx) begin
       unknowns++;
-      $display("UNKNOWN at %0t ps: en=%b enb=%b clamp=%b fast=%b settle=%b trst=%b ready=%b c=%b %b %b tap=%b",
-               $time, en, enb, clamp, fast, settle, trst, ready, c1, c2, c3, tap);
+      $display("UNKNOWN at %0t ps: en=%b enb=%b clamp=%b fast=%b settle=%b ready=%b c=%b %b %b tap=%b",
+               $time, en, enb, clamp, fast, settle, ready, c1, c2, c3, tap);
     end
   end
 
-  // Wake-up from PD: READY rises on exactly the 32nd rising edge after release, the cells' trims
-  // are released on the 19th and their settle phase ends on the 27th, inside the clamp.
+  // Wake-up from PD: READY rises on exactly the 32nd rising edge after release, and the cells'
+  // settle phase ends on the 27th, inside the clamp.
   task automatic wake_and_count(input real release_offset);
     int edges;
     int settle_end;
-    int hold_end;
     pd = 1'b1;
     repeat (3) @(posedge clk);
     #(release_offset);
     pd = 1'b0;
     edges = 0;
     settle_end = 0;
-    hold_end = 0;
     while (!ready && edges < 100) begin
       @(posedge clk);
       edges++;
@@ -97,13 +95,9 @@ module dulcet_ctrl_tb;
       if (edges < 32 && (ready || !clamp || !fast)) fail($sformatf("released early at edge %0d", edges));
       if (!settle && settle_end == 0) settle_end = edges;
       if (settle_end != 0 && settle) fail($sformatf("SETTLE raised again at edge %0d", edges));
-      if (!trst && hold_end == 0) hold_end = edges;
-      if (hold_end != 0 && trst) fail($sformatf("TRST raised again at edge %0d", edges));
-      if (trst && !settle) fail($sformatf("TRST high without SETTLE at edge %0d", edges));
     end
     if (edges != 32) fail($sformatf("READY after %0d edges, expected 32", edges));
     if (settle_end != 27) fail($sformatf("SETTLE fell at edge %0d, expected 27", settle_end));
-    if (hold_end != 19) fail($sformatf("TRST fell at edge %0d, expected 19", hold_end));
     if (clamp) fail("CLAMP still high with READY");
     if (settle) fail("SETTLE still high with READY");
   endtask
@@ -111,7 +105,7 @@ module dulcet_ctrl_tb;
   // STIMULUS
   initial begin
     #(PERIOD * 2.3);
-    if (!(clamp && fast && settle && trst && !ready && !en && enb && tap == 0 && c1 == 0 && c2 == 0 && c3 == 0))
+    if (!(clamp && fast && settle && !ready && !en && enb && tap == 0 && c1 == 0 && c2 == 0 && c3 == 0))
       fail("reset state");
 
     wake_and_count(3.0);
@@ -124,7 +118,7 @@ module dulcet_ctrl_tb;
       #1 check_code(code);
     end
 
-    // A coarse step raises FAST for eight clocks and SETTLE for the first four; a fine step
+    // A coarse step raises FAST for eight clocks and SETTLE for the first six; a fine step
     // raises neither.
     @(posedge clk);
     #2 gain = 6'd17;
@@ -139,12 +133,11 @@ module dulcet_ctrl_tb;
         if (settle) begin
           settle_clocks++;
           if (!fast) fail("SETTLE high without FAST");
-          if (fast_clocks > 4) fail("SETTLE high in the last clocks of FAST");
+          if (fast_clocks > 6) fail("SETTLE high in the last clocks of FAST");
         end
-        if (trst) fail("TRST raised by a coarse step");
       end
       if (fast_clocks != 8) fail($sformatf("FAST high for %0d clocks after a coarse step", fast_clocks));
-      if (settle_clocks != 4) fail($sformatf("SETTLE high for %0d clocks after a coarse step", settle_clocks));
+      if (settle_clocks != 6) fail($sformatf("SETTLE high for %0d clocks after a coarse step", settle_clocks));
     end
     #2 gain = 6'd19;
     repeat (6) begin
@@ -155,7 +148,7 @@ module dulcet_ctrl_tb;
     // PD acts at once, without a clock edge.
     #3 pd = 1'b1;
     #1;
-    if (en || !enb || ready || !clamp || !settle || !trst || tap != 0) fail("PD did not reset the outputs at once");
+    if (en || !enb || ready || !clamp || !settle || tap != 0) fail("PD did not reset the outputs at once");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknowns);

@@ -21,15 +21,15 @@ SEQUENCE_BENCH = r"""
 module sequence_tb;
   logic clk = 0, pd = 1;
   logic [5:0] gain = 6'd40;
-  logic en, enb, clamp, fast, settle, trst, ready;
+  logic en, enb, clamp, fast, settle, ready;
   logic [1:0] c1, c2, c3;
   logic [5:0] tap;
-  int edges = 0, en_edge = 0, bits_edge = 0, hold_edge = 0, settle_edge = 0, ready_edge = 0, clamp_edge = 0;
+  int edges = 0, en_edge = 0, bits_edge = 0, settle_edge = 0, ready_edge = 0, clamp_edge = 0;
   int fast_edge = 0;
-  int change_edge, follow_edge = 0, fast_clocks = 0, settle_clocks = 0, hold_clocks = 0;
+  int change_edge, follow_edge = 0, fast_clocks = 0, settle_clocks = 0;
 
   dulcet_ctrl dut (.CLK(clk), .PD(pd), .GAIN(gain), .EN(en), .ENB(enb), .CLAMP(clamp), .FAST(fast),
-                   .SETTLE(settle), .TRST(trst), .READY(ready), .C1(c1), .C2(c2), .C3(c3), .TAP(tap));
+                   .SETTLE(settle), .READY(ready), .C1(c1), .C2(c2), .C3(c3), .TAP(tap));
 
   always #10 clk = ~clk;
 
@@ -39,7 +39,6 @@ module sequence_tb;
       @(posedge clk) #1 edges++;
       if (en && !enb && en_edge == 0) en_edge = edges;
       if (c3 != 0 && bits_edge == 0) bits_edge = edges;
-      if (!trst && hold_edge == 0) hold_edge = edges;
       if (!settle && settle_edge == 0) settle_edge = edges;
       if (!clamp && clamp_edge == 0) clamp_edge = edges;
       if (!fast && fast_edge == 0) fast_edge = edges;
@@ -51,12 +50,10 @@ module sequence_tb;
       @(posedge clk) #1 edges++;
       if (c1 != 2'b11 && follow_edge == 0) follow_edge = edges - change_edge;
       if (fast) fast_clocks++;
-      if (trst) hold_clocks++;
       if (settle) settle_clocks++;
     end
     $display("en = %0d", en_edge);
     $display("bits = %0d", bits_edge);
-    $display("hold = %0d", hold_edge);
     $display("settle = %0d", settle_edge);
     $display("clamp = %0d", clamp_edge);
     $display("fast = %0d", fast_edge);
@@ -64,7 +61,6 @@ module sequence_tb;
     $display("follow = %0d", follow_edge);
     $display("fast_clocks = %0d", fast_clocks);
     $display("settle_clocks = %0d", settle_clocks);
-    $display("hold_clocks = %0d", hold_clocks);
     $finish;
   end
 endmodule
@@ -323,14 +319,12 @@ class WakeSequence(unittest.TestCase):
         seen = {name: int(value) for name, value in seen.items()}
         self.assertEqual(seen["en"], wake["EN rises and ENB falls: bias generator and leaves start"])
         self.assertEqual(seen["bits"], wake["Cell bits and tap follow the code"])
-        self.assertEqual(seen["hold"], wake["TRST falls: the cells' trims leave their centre"])
-        self.assertEqual(seen["settle"], wake["SETTLE falls: the cells' DC loops return to their slow filters"])
+        self.assertEqual(seen["settle"], wake["SETTLE falls: the cells' bank filters leave their short"])
         for event in ("clamp", "fast", "ready"):
             self.assertEqual(seen[event], wake["CLAMP and FAST fall, READY rises"], event)
         self.assertEqual(seen["follow"], running["A new GAIN reaches the cell bits and tap"])
         self.assertEqual(seen["fast_clocks"], running["FAST after a change of any cell's bits (input blanked)"])
         self.assertEqual(seen["settle_clocks"], running["SETTLE after a change of any cell's bits"])
-        self.assertEqual(seen["hold_clocks"], 0)
 
     def test_section_gives_edges_and_times(self):
         section = make_plots.wake_section(ROOT / "rtl" / "dulcet_ctrl.sv")

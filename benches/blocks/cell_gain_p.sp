@@ -3,22 +3,19 @@ vga_gain_cell_p current gain at 10 MHz, one PMOS cell into a stand-in of the NMO
 .include ../../build/xschem/vga_gain_cell_p.spice
 
 .param vdd=1.8
-.param d0=0 d1=0 mod=0.6 derr=0 en0=1
-.param idc=105u tsig=150n tsettle=100n sethi=0
+.param d0=0 d1=0 mod=0.6
+.param idc=105u tsig=150n
 
 * SUPPLIES AND CONTROL
 VDD AVDD 0 {vdd}
 VDDB AVDDB 0 {vdd}
 VD0 D0S 0 {d0*vdd}
 VD1 D1S 0 {d1*vdd}
-VTRST TRSTS 0 0
-* EN rises 20 ns in when en0=0, so the trim starts from its reset
-VEN ENS 0 pwl(0 {en0*vdd} 20n {en0*vdd} 20.2n {vdd})
-VENB ENBS 0 pwl(0 {(1-en0)*vdd} 20n {(1-en0)*vdd} 20.2n 0)
-VSET SETS 0 pwl(0 {sethi*vdd} {tsettle} {sethi*vdd} {tsettle+0.2n} 0)
+VEN ENS 0 {vdd}
+VENB ENBS 0 0
+VSET SETS 0 0
 RD0 D0S D0 200
 RD1 D1S D1 200
-RTRST TRSTS TRST 200
 REN ENS EN 200
 RENB ENBS ENB 200
 RSET SETS SETTLE 200
@@ -30,11 +27,9 @@ XQB1 IBIAS BR AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.
 
 * UPSTREAM SINKS
 * Ideal sinks behind the output impedance of the input stage's M2 (noiseless, so that the
-* noise figure is the cell's own). derr adds an upstream DC error to both sides.
+* noise figure is the cell's own).
 IINP SP 0 dc {idc} ac 1 sin({idc} {mod*idc} 5meg {tsig})
 IINN SN 0 dc {idc} ac 1 180 sin({idc} {-mod*idc} 5meg {tsig})
-IERP SP 0 pwl(0 0 200n 0 202n {derr})
-IERN SN 0 pwl(0 0 200n 0 202n {derr})
 VRS RS 0 1.0
 RSP SP RS 300k noisy=0
 RSN SN RS 300k noisy=0
@@ -43,10 +38,10 @@ CSN SN 0 0.1p
 VSIP INP SP 0
 VSIN INN SN 0
 
-XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE TRST EN ENB vga_gain_cell_p
+XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE EN ENB vga_gain_cell_p
 
 * NEXT STAGE: NMOS CELL DIODE INPUT
-* Diode and cascode equal to the replica inside the cell, with four unit gates on the node.
+* The NMOS cell's cascoded diode, with four unit gates on the node.
 VSOP OUTP LP 0
 VSON OUTN LN 0
 IVB AVDDB VBL 10u

@@ -1,25 +1,22 @@
-vga_gain_cell_n block testbench, one NMOS cell between a stand-in of the PMOS cell's output stack and a PMOS cell as its load
+vga_gain_cell_n block testbench, one NMOS cell between stand-ins of the PMOS cell's output stack and of the next PMOS cell's input
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/vga_gain_cell_n.spice
-.include ../../build/xschem/vga_gain_cell_p.spice
 
 .param vdd=1.8
-.param d0=0 d1=0 mod=0.6 derr=0 en0=1
-.param idc=105u tsig=150n tsettle=100n sethi=0
+.param d0=0 d1=0 d0b=0 d1b=0 mod=0.6 sethi=0
+.param idc=105u tsig=150n tstep=20n
 
 * SUPPLIES AND CONTROL
+* D0 and D1 go from d0, d1 to d0b, d1b at tstep; SETTLE is high for 120 ns from tstep when sethi=1
 VDD AVDD 0 {vdd}
 VDDB AVDDB 0 {vdd}
-VD0 D0S 0 {d0*vdd}
-VD1 D1S 0 {d1*vdd}
-VTRST TRSTS 0 0
-* EN rises 20 ns in when en0=0, so the trim starts from its reset
-VEN ENS 0 pwl(0 {en0*vdd} 20n {en0*vdd} 20.2n {vdd})
-VENB ENBS 0 pwl(0 {(1-en0)*vdd} 20n {(1-en0)*vdd} 20.2n 0)
-VSET SETS 0 pwl(0 {sethi*vdd} {tsettle} {sethi*vdd} {tsettle+0.2n} 0)
+VD0 D0S 0 pwl(0 {d0*vdd} {tstep} {d0*vdd} {tstep+0.2n} {d0b*vdd})
+VD1 D1S 0 pwl(0 {d1*vdd} {tstep} {d1*vdd} {tstep+0.2n} {d1b*vdd})
+VEN ENS 0 {vdd}
+VENB ENBS 0 0
+VSET SETS 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {sethi*vdd} {tstep+120n} {sethi*vdd} {tstep+120.2n} 0)
 RD0 D0S D0 200
 RD1 D1S D1 200
-RTRST TRSTS TRST 200
 REN ENS EN 200
 RENB ENBS ENB 200
 RSET SETS SETTLE 200
@@ -33,11 +30,8 @@ XQB2 IBL BR AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32
 * CELL 1 STAND-IN AT A1 = 1
 * Ideal sources (noiseless) feed the source of cell 1's output cascode, so the cell sees that
 * cascode's drain and the drains of cell 1's three idle cascodes and three idle bank cascodes.
-* derr adds an upstream DC error to both sides.
 IINP AVDDB UP dc {idc} ac 1 sin({idc} {mod*idc} 5meg {tsig})
 IINN AVDDB UN dc {idc} ac 1 180 sin({idc} {-mod*idc} 5meg {tsig})
-IERP AVDDB UP pwl(0 0 250n 0 252n {derr})
-IERN AVDDB UN pwl(0 0 250n 0 252n {derr})
 VCS CS 0 {vdd-0.93}
 XSCP C1P CS UP AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 XSCN C1N CS UN AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
@@ -56,14 +50,46 @@ XSBN[2] C1N 0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.5
 VSIP C1P INP 0
 VSIN C1N INN 0
 
-XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE TRST EN ENB vga_gain_cell_n
+XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE EN ENB vga_gain_cell_n
 
-* NEXT STAGE: PMOS CELL AT A = 1
-* Its own loop is held at the trim centre, and its outputs run into the output stage's common mode.
+* CELL 3 STAND-IN AT A = 1
+* The PMOS cell's input: its cascoded diode with the 0.28 V level shift, and its fixed unit and
+* cascode into the output stage's common mode. Kit devices of the same sizes, biased from IBL.
 VSOP LP OUTP 0
 VSON LN OUTN 0
 VOCM OCM 0 0.9
-XLOAD AVDDB 0 LP LN OCM OCM IBL 0 0 0 AVDDB AVDDB 0 vga_gain_cell_p
+XLNB[9] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[8] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[7] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[6] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[5] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[4] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[3] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[2] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[1] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNB[0] IBL IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNC[1] LVPB IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLNC[0] LVPB IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLPB[1] LVPB LVPB AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLPB[0] LVPB LVPB AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLDP LXP LP AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.45 W=10.8 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76 nrd=0.027 nrs=0.027
+XLCDP LP LCGP LXP AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
+XLRP LCGP LP 0 sky130_fd_pr__res_high_po_0p35 L=28 mult=1 m=1
+XLKP[1] LCGP IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLKP[0] LCGP IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLLP[1] LP LVPB AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLLP[0] LP LVPB AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLUP LYP LP AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.45 W=10.8 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76 nrd=0.027 nrs=0.027
+XLCUP OCM LCGP LYP AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
+XLDN LXN LN AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.45 W=10.8 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76 nrd=0.027 nrs=0.027
+XLCDN LN LCGN LXN AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
+XLRN LCGN LN 0 sky130_fd_pr__res_high_po_0p35 L=28 mult=1 m=1
+XLKN[1] LCGN IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLKN[0] LCGN IBL 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLLN[1] LN LVPB AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLLN[0] LN LVPB AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XLUN LYN LN AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.45 W=10.8 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76 nrd=0.027 nrs=0.027
+XLCUN OCM LCGN LYN AVDDB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 
 * OUTPUT CURRENT FOR .noise
 HOP HO 0 VSOP 1
@@ -74,25 +100,37 @@ set num_threads=1
 set width=400
 let worst_err = 0
 let worst_hd3 = -200
+let iload_a1 = 0
+let iload_a2 = 0
+let iload_a4 = 0
+let ifinal = 0
+let ibank = 0
+let bank_worst = 0
 
 * PER GAIN SETTING
 foreach a 1 2 4
   if $a = 1
     alterparam d0 = 0
     alterparam d1 = 0
+    alterparam d0b = 0
+    alterparam d1b = 0
   end
   if $a = 2
     alterparam d0 = 1
     alterparam d1 = 0
+    alterparam d0b = 1
+    alterparam d1b = 0
   end
   if $a = 4
     alterparam d0 = 1
     alterparam d1 = 1
+    alterparam d0b = 1
+    alterparam d1b = 1
   end
   alterparam mod = {0.6/$a}
   reset
 
-  * operating point, loop settled
+  * operating point, bank settled
   op
   echo "headroom case quiescent a$a"
   show m : vds vdsat id
@@ -106,6 +144,9 @@ foreach a 1 2 4
   echo "idd_a$a = $&idd"
   echo "vin_a$a = $&vn1"
   echo "vout_a$a = $&vn2"
+  let dcerr = (iload - iin)/iin*100
+  echo "dc_err_a{$a}_pct = $&dcerr"
+  let iload_a$a = iload
 
   * current gain and input pole
   ac dec 40 1meg 10g
@@ -131,7 +172,6 @@ foreach a 1 2 4
   destroy all
 
   * signal extremes: the 2.25th and 2.75th period of the tone
-  alterparam sethi = 1
   reset
   foreach t 600 700
     tran 0.2n {$t}n
@@ -173,40 +213,52 @@ foreach a 1 2 4
   echo "hd3_a{$a}_dbc = $&hd3"
   echo "hd2_a{$a}_dbc = $&hd2"
   destroy all
-  alterparam sethi = 0
 end
-echo "HD3 window 550 to 1350 ns: SETTLE fell at 100 ns, the tone started at 150 ns and the loop had settled"
+echo "HD3 window 550 to 1350 ns: the tone started at 150 ns from the settled operating point"
 echo "gain_err_db = $&worst_err"
 echo "hd3_dbc = $&worst_hd3"
 
-* DC LOOP, A = 1
-* PD until 20 ns, SETTLE high to 460 ns as after a wake-up, 10 uA of upstream DC error at 250 ns.
-alterparam d0 = 0
-alterparam d1 = 0
+* BANK AFTER A COARSE CHANGE
+* DC input; A = 2 to 4 and A = 1 to 2 at 20 ns from the settled point, SETTLE high for 120 ns.
+* The units follow in a few ns, so the output error is the bank error.
 alterparam mod = 0
-alterparam derr = 10u
-alterparam en0 = 0
-alterparam tsettle = 460n
 alterparam sethi = 1
-reset
-tran 0.1n 1000n
-let il = i(vsop)
-meas tran ipre find il at=245n
-meas tran ifin find il at=455n
-let dev = abs(il - ifin)
-meas tran tset when dev=0.5u cross=last from=252n to=455n
-meas tran ilate find il at=1000n
-let settle_ns = (tset - 250n)*1e9
-let shift_pct = abs(ilate - ipre)/105u*100
-let diode_err_pct = abs(ilate - 105u)/105u*100
-let ipre_ua = ipre*1e6
-let ifin_ua = ifin*1e6
-let ilate_ua = ilate*1e6
-echo "iload_before_ua = $&ipre_ua"
-echo "iload_settled_ua = $&ifin_ua"
-echo "iload_after_ua = $&ilate_ua"
-echo "settle_ns = $&settle_ns"
-echo "dc_shift_pct = $&shift_pct"
-echo "diode_err_pct = $&diode_err_pct"
+foreach step 24 12
+  if $step = 24
+    alterparam d0 = 1
+    alterparam d1 = 0
+    alterparam d0b = 1
+    alterparam d1b = 1
+    let ifinal = iload_a4
+    let ibank = 3*105u
+  else
+    alterparam d0 = 0
+    alterparam d1 = 0
+    alterparam d0b = 1
+    alterparam d1b = 0
+    let ifinal = iload_a2
+    let ibank = 105u
+  end
+  reset
+  tran 0.1n 1100n
+  let il = i(vsop)
+  meas tran ifall find il at=140n
+  meas tran ikick find il at=160n
+  meas tran ilate find il at=1100n
+  let kick_pct = (ikick - ifinal)/ibank*100
+  let fall_pct = (ifall - ifinal)/ibank*100
+  let late_pct = (ilate - ifinal)/ibank*100
+  let fall_out_pct = (ifall - ifinal)/ifinal*100
+  echo "bank_err_fall_{$step}_pct = $&fall_pct"
+  echo "bank_err_kick_{$step}_pct = $&kick_pct"
+  echo "bank_err_late_{$step}_pct = $&late_pct"
+  echo "out_err_fall_{$step}_pct = $&fall_out_pct"
+  if abs(fall_pct) > bank_worst
+    let bank_worst = abs(fall_pct)
+  end
+  setplot const
+  destroy all
+end
+echo "bank_settle_err_pct = $&bank_worst"
 .endc
 .end

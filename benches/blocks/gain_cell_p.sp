@@ -3,22 +3,20 @@ vga_gain_cell_p block testbench, one PMOS cell into a stand-in of the NMOS cell'
 .include ../../build/xschem/vga_gain_cell_p.spice
 
 .param vdd=1.8
-.param d0=0 d1=0 mod=0.6 derr=0 en0=1
-.param idc=105u tsig=150n tsettle=100n sethi=0
+.param d0=0 d1=0 d0b=0 d1b=0 mod=0.6 en0=1 sethi=0
+.param idc=105u tsig=150n tstep=20n
 
 * SUPPLIES AND CONTROL
+* D0 and D1 go from d0, d1 to d0b, d1b at tstep; SETTLE is high for 120 ns from tstep when sethi=1
 VDD AVDD 0 {vdd}
 VDDB AVDDB 0 {vdd}
-VD0 D0S 0 {d0*vdd}
-VD1 D1S 0 {d1*vdd}
-VTRST TRSTS 0 0
-* EN rises 20 ns in when en0=0, so the trim starts from its reset
-VEN ENS 0 pwl(0 {en0*vdd} 20n {en0*vdd} 20.2n {vdd})
-VENB ENBS 0 pwl(0 {(1-en0)*vdd} 20n {(1-en0)*vdd} 20.2n 0)
-VSET SETS 0 pwl(0 {sethi*vdd} {tsettle} {sethi*vdd} {tsettle+0.2n} 0)
+VD0 D0S 0 pwl(0 {d0*vdd} {tstep} {d0*vdd} {tstep+0.2n} {d0b*vdd})
+VD1 D1S 0 pwl(0 {d1*vdd} {tstep} {d1*vdd} {tstep+0.2n} {d1b*vdd})
+VEN ENS 0 {en0*vdd}
+VENB ENBS 0 {(1-en0)*vdd}
+VSET SETS 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {sethi*vdd} {tstep+120n} {sethi*vdd} {tstep+120.2n} 0)
 RD0 D0S D0 200
 RD1 D1S D1 200
-RTRST TRSTS TRST 200
 REN ENS EN 200
 RENB ENBS ENB 200
 RSET SETS SETTLE 200
@@ -30,12 +28,10 @@ XQB1 IBIAS BR AVDDB AVDDB sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.
 
 * UPSTREAM SINKS
 * Ideal sinks behind the output impedance of the input stage's M2 (noiseless, so that the
-* noise figure is the cell's own). derr adds an upstream DC error to both sides.
+* noise figure is the cell's own).
 IINP SP 0 dc {idc} ac 1 sin({idc} {mod*idc} 5meg {tsig})
 IINN SN 0 dc {idc} ac 1 180 sin({idc} {-mod*idc} 5meg {tsig})
-IERP SP 0 pwl(0 0 250n 0 252n {derr})
-IERN SN 0 pwl(0 0 250n 0 252n {derr})
-VRS RS 0 1.0
+VRS RS 0 {1.0 + (1-en0)*(vdd-1.0)}
 RSP SP RS 300k noisy=0
 RSN SN RS 300k noisy=0
 CSP SP 0 0.1p
@@ -43,10 +39,10 @@ CSN SN 0 0.1p
 VSIP INP SP 0
 VSIN INN SN 0
 
-XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE TRST EN ENB vga_gain_cell_p
+XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE EN ENB vga_gain_cell_p
 
 * NEXT STAGE: NMOS CELL DIODE INPUT
-* Diode and cascode equal to the replica inside the cell, with four unit gates on the node.
+* The NMOS cell's cascoded diode, with four unit gates on the node.
 VSOP OUTP LP 0
 VSON OUTN LN 0
 IVB AVDDB VBL 10u
@@ -74,32 +70,51 @@ set num_threads=1
 set width=400
 let worst_err = 0
 let worst_hd3 = -200
+let worst_dc = 0
+let iout_a1 = 0
+let iout_a2 = 0
+let iout_a4 = 0
+let ifinal = 0
+let ibank = 0
+let bank_worst = 0
 
 * PER GAIN SETTING
 foreach a 1 2 4
   if $a = 1
     alterparam d0 = 0
     alterparam d1 = 0
+    alterparam d0b = 0
+    alterparam d1b = 0
   end
   if $a = 2
     alterparam d0 = 1
     alterparam d1 = 0
+    alterparam d0b = 1
+    alterparam d1b = 0
   end
   if $a = 4
     alterparam d0 = 1
     alterparam d1 = 1
+    alterparam d0b = 1
+    alterparam d1b = 1
   end
   alterparam mod = {0.6/$a}
   reset
 
-  * operating point, loop settled
+  * operating point, bank settled
   op
   let idio = i(vsop)
   let iin = i(vsip)
   let idd = -i(vdd)
+  let dcerr = (idio - iin)/iin*100
   echo "idiode_a$a = $&idio"
   echo "iinput_a$a = $&iin"
   echo "idd_a$a = $&idd"
+  echo "dc_err_a{$a}_pct = $&dcerr"
+  if abs(dcerr) > worst_dc
+    let worst_dc = abs(dcerr)
+  end
+  let iout_a$a = idio
   echo "headroom case quiescent a$a"
   show m : vds vdsat id
 
@@ -129,7 +144,6 @@ foreach a 1 2 4
   destroy all
 
   * signal extremes: the 2.25th and 2.75th period of the tone
-  alterparam sethi = 1
   reset
   tran 0.2n 600n
   echo "headroom case positive a$a"
@@ -168,40 +182,75 @@ foreach a 1 2 4
   echo "hd3_a{$a}_dbc = $&hd3"
   echo "hd2_a{$a}_dbc = $&hd2"
   destroy all
-  alterparam sethi = 0
 end
-echo "HD3 window 550 to 1350 ns: SETTLE fell at 100 ns and the tone started at 150 ns"
+echo "HD3 window 550 to 1350 ns: the tone started at 150 ns from the settled operating point"
 echo "gain_err_db = $&worst_err"
 echo "hd3_dbc = $&worst_hd3"
+echo "dc_err_pct = $&worst_dc"
 
-* DC LOOP, A = 1
-* PD until 20 ns, SETTLE high to 460 ns as after a wake-up, 10 uA of upstream DC error at 250 ns.
-alterparam d0 = 0
-alterparam d1 = 0
+* BANK AFTER A COARSE CHANGE
+* DC input; A = 2 to 4 and A = 1 to 2 at 20 ns from the settled point, SETTLE high for 120 ns.
+* The units follow in a few ns, so the output error is the bank error. The A = 1 point holds
+* the mirror gate where the replicas' leakage leaves it, the worst start.
 alterparam mod = 0
-alterparam derr = 10u
-alterparam en0 = 0
-alterparam tsettle = 460n
 alterparam sethi = 1
+foreach step 24 12
+  if $step = 24
+    alterparam d0 = 1
+    alterparam d1 = 0
+    alterparam d0b = 1
+    alterparam d1b = 1
+    let ifinal = iout_a4
+    let ibank = 3*105u
+  else
+    alterparam d0 = 0
+    alterparam d1 = 0
+    alterparam d0b = 1
+    alterparam d1b = 0
+    let ifinal = iout_a2
+    let ibank = 105u
+  end
+  reset
+  tran 0.1n 1100n
+  let il = i(vsop)
+  meas tran ifall find il at=140n
+  meas tran ilate find il at=1100n
+  let fall_pct = (ifall - ifinal)/ifinal*100
+  let late_pct = (ilate - ifinal)/ifinal*100
+  let bank_fall_pct = (ifall - ifinal)/ibank*100
+  let bank_late_pct = (ilate - ifinal)/ibank*100
+  echo "out_err_fall_{$step}_pct = $&fall_pct"
+  echo "out_err_late_{$step}_pct = $&late_pct"
+  echo "bank_err_fall_{$step}_pct = $&bank_fall_pct"
+  echo "bank_err_late_{$step}_pct = $&bank_late_pct"
+  if abs(bank_fall_pct) > bank_worst
+    let bank_worst = abs(bank_fall_pct)
+  end
+  setplot const
+  destroy all
+end
+echo "bank_settle_err_pct = $&bank_worst"
+
+* FILTER CORNER, A = 4
+alterparam d1 = 1
+alterparam d1b = 1
 reset
-tran 0.1n 1000n
-let il = i(vsop)
-meas tran ipre find il at=245n
-meas tran ifin find il at=455n
-let dev = abs(il - ifin)
-meas tran tset when dev=0.5u cross=last from=252n to=455n
-meas tran ilate find il at=1000n
-let settle_ns = (tset - 250n)*1e9
-let shift_pct = abs(ilate - ipre)/105u*100
-let diode_err_pct = abs(ilate - 105u)/105u*100
-let ipre_ua = ipre*1e6
-let ifin_ua = ifin*1e6
-let ilate_ua = ilate*1e6
-echo "iload_before_ua = $&ipre_ua"
-echo "iload_settled_ua = $&ifin_ua"
-echo "iload_after_ua = $&ilate_ua"
-echo "settle_ns = $&settle_ns"
-echo "dc_shift_pct = $&shift_pct"
-echo "diode_err_pct = $&diode_err_pct"
+ac dec 20 1k 10meg
+let hf = db(v(xdut.bankp)/v(xdut.mirp))
+meas ac fcorner when hf=-3 fall=1
+let fc_khz = fcorner/1e3
+echo "filter_corner_khz = $&fc_khz"
+setplot const
+destroy all
+
+* POWER-DOWN
+* The upstream sinks are off too, and RSP, RSN end at AVDD, as in the macro.
+alterparam sethi = 0
+alterparam en0 = 0
+alterparam idc = 0
+reset
+op
+let idd_pd = -i(vdd)*1e9
+echo "idd_pd_na = $&idd_pd"
 .endc
 .end

@@ -41,8 +41,8 @@ xrc ibias rb vddc vddc sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 
 * GAIN CELL 3 STAND-IN
 * Per side an ideal source of units x 105 uA, carrying the signal, behind a pfet_01v8_lvt
 * cascode of the cell's size, and an ideal sink of (units - 1) x 105 uA + 10 uA, the cell's
-* bank with its trim at the centre, behind an nfet_01v8 cascode of the bank's width. What is
-* left, 95 uA, is the output stage's to sink.
+* bank, behind an nfet_01v8 cascode of the bank's width. What is left, 95 uA, is the output
+* stage's to sink, about the chain's DC at ss.
 .subckt cell3_side out vddc ps isink=10u units=1 wbank=1
 xpc out pcas ps vddc sky130_fd_pr__pfet_01v8_lvt L=0.5 W={40*units} nf={4*units} ad={11.6*units} as={11.6*units} pd={81.2*units} ps={81.2*units} nrd=0.007 nrs=0.007 sa=0 sb=0 sd=0
 vpcas vddc pcas 0.85

@@ -52,14 +52,14 @@ XSBN[2] C1N 0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.5
 VSIP C1P INP 0
 VSIN C1N INN 0
 
-XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE 0 EN ENB vga_gain_cell_n
+XDUT AVDD 0 INP INN OUTP OUTN IBIAS D0 D1 SETTLE EN ENB vga_gain_cell_n
 
 * CELL 3 AT A = 1 AS THE LOAD
-* Its trim is held at the centre, and its outputs run into the string ends' common mode.
+* Its outputs run into the string ends' common mode.
 VSOP LP OUTP 0
 VSON LN OUTN 0
 VOCM OCM 0 {vdd/2}
-XLOAD AVDDB 0 LP LN OCM OCM IBL 0 0 0 AVDDB AVDDB 0 vga_gain_cell_p
+XLOAD AVDDB 0 LP LN OCM OCM IBL 0 0 0 AVDDB 0 vga_gain_cell_p
 
 .control
 set num_threads=1

@@ -11,14 +11,12 @@ VD1 D1S 0 {d1*vdd}
 VEN ENS 0 {vdd}
 VENB ENBS 0 0
 VSET SETS 0 0
-VHOLD HOLDS 0 {vdd}
 VTAP TAPS 0 {vdd}
 RD0 D0S D0 200
 RD1 D1S D1 200
 REN ENS EN 200
 RENB ENBS ENB 200
 RSET SETS SETTLE 200
-RHOLD HOLDS HOLD 200
 RTAP TAPS TAPON 200
 
 * BIAS GENERATOR
@@ -52,8 +50,8 @@ CS3N SN3 0 0.1p
 VSI3P INP3 SP3 0
 VSI3N INN3 SN3 0
 
-* CELL 1, TRIM LOOP RUNNING, INTO CELL 2'S DIODE
-XDUT1 AVDD 0 INP1 INN1 OUTP1 OUTN1 IB1 D0 D1 SETTLE 0 EN ENB vga_gain_cell_p
+* CELL 1, INTO CELL 2'S DIODE
+XDUT1 AVDD 0 INP1 INN1 OUTP1 OUTN1 IB1 D0 D1 SETTLE EN ENB vga_gain_cell_p
 
 VSO1P OUTP1 LP 0
 VSO1N OUTN1 LN 0
@@ -73,11 +71,11 @@ XLUN[1] UD LN 0 0 sky130_fd_pr__nfet_01v8 L=0.7 W=14 nf=2 ad=2.03 as=4.06 pd=14.
 XLUN[2] UD LN 0 0 sky130_fd_pr__nfet_01v8 L=0.7 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.021 nrs=0.021
 XLUN[3] UD LN 0 0 sky130_fd_pr__nfet_01v8 L=0.7 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.021 nrs=0.021
 
-* CELL 3, TRIM HELD AT ITS CENTRE, INTO THE OUTPUT STAGE
+* CELL 3, INTO THE OUTPUT STAGE
 * The string ends are no virtual ground: the output stage's loads and string take a share of
 * cell 3's current beside the cell's own output capacitance, so the real stage is the load, on
 * tap 4 (code 40).
-XDUT3 AVDD 0 INP3 INN3 OUTP3 OUTN3 IB3 D0 D1 SETTLE HOLD EN ENB vga_gain_cell_p
+XDUT3 AVDD 0 INP3 INN3 OUTP3 OUTN3 IB3 D0 D1 SETTLE EN ENB vga_gain_cell_p
 VSO3P OUTP3 ENDP 0
 VSO3N OUTN3 ENDN 0
 XOUT AVDDB 0 ENDP ENDN VOUTP VOUTN IBO 0 0 0 0 TAPON 0 0 0 EN ENB vga_output

@@ -43,8 +43,8 @@ xdib3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=2.61 pd=12.58
 
 * GAIN CELL 3 STAND-IN
 * As in the output stage's own block bench: per side an ideal source of units x 105 uA behind
-* a pfet_01v8_lvt cascode of the cell's size, and the cell's bank with its trim at the centre
-* behind an nfet_01v8 cascode. Cell 3 runs at A = 4 from code 12 up, so units = 4.
+* a pfet_01v8_lvt cascode of the cell's size, and the cell's bank and 10/105 of the chain's
+* current behind an nfet_01v8 cascode. Cell 3 runs at A = 4 from code 12 up, so units = 4.
 .subckt cell3_side out vddc ps isink=10u units=1 wbank=1
 xpc out pcas ps vddc sky130_fd_pr__pfet_01v8_lvt L=0.5 W={40*units} nf={4*units} ad={11.6*units} as={11.6*units} pd={81.2*units} ps={81.2*units} nrd=0.007 nrs=0.007 sa=0 sb=0 sd=0
 vpcas vddc pcas 0.85

@@ -10,8 +10,11 @@ The chain is current mode. An input stage turns the input voltage into a current
 three current-mirror gain cells multiply it by 1, 2 or 4 each, and an output stage turns it back
 into a voltage across a tapped res_high_po string. Each gain cell switches its binary-weighted
 cascoded mirror outputs by driving the cascode gates either to their bias or to the rail, so the
-gain rests on device ratios and is not trimmed. A synthesised sequencer decodes the gain code and
-runs the wake-up.
+gain rests on device ratios and is not trimmed. Each cell returns its own input's DC: a bank beside
+its outputs sinks or sources (A - 1) times its diode current, copied from quarter- or half-size
+replicas of the switched units through a low-pass filter, so the chain's DC is set feed-forward and
+an upstream error is never multiplied by the gain. A synthesised sequencer decodes the gain code
+and runs the wake-up.
 
 ```
             +-------+   +--------+   +--------+   +--------+   +---------+
@@ -98,8 +101,8 @@ make curves plots            # the datasheet's recorded curves and its plots
 ```
 
 The recorded runs take `RUN_CORNERS` (default `tt,ss,ff`), `RUN_STEPS` (coarse steps, default
-`1,2,3`) and `RUN_JOBS` (cores, default 4), and each record names the command and commit that
-made it. One wake-up or coarse-step run of the whole macro with its sequencer takes 11 to 22
+`1,2,3`), `RUN_SAMPLES` (mismatch samples of the coarse steps, default 12) and `RUN_JOBS` (cores,
+default 4), and each record names the command and commit that made it. One wake-up or coarse-step run of the whole macro with its sequencer takes 11 to 22
 minutes of one core, so the full sets (78 and 117 runs) were not run; what was run is in
 `doc/runs` and the rest stays in `signoff/pending`.
 
@@ -140,9 +143,8 @@ The sky130A kit is expected under `PDK_ROOT` (default `/opt/pdk`) and OpenROAD-f
 
 The gain in dB is 6(c1 + c2 + c3) + f, with each cell at c = 0, 1 or 2 and the fine tap f from 0
 to 5. Coarse steps go to cell 3 first. On PD release the sequencer raises EN after two clocks,
-holds the gain cells' trims at their centre (TRST) until 19 clocks after the release, runs their
-fast loops (SETTLE) until 27, holds CLAMP and FAST for 30 clocks after EN and then raises READY,
-32 clocks after the release. `doc/datasheet.md` has the whole sequence, the gain law and the
+shorts the gain cells' bank filters (SETTLE) until 27 clocks after the release, holds CLAMP and
+FAST for 30 clocks after EN and then raises READY, 32 clocks after the release. `doc/datasheet.md` has the whole sequence, the gain law and the
 curves.
 
 ## Layout of the repository

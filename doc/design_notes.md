@@ -370,7 +370,83 @@ recorded attempts for the pending rows.
   on 12.5 dB at code 40. With no fast phase at all after wake-up (the trims held to 27 clocks and
   released to the slow loops), `func` read 1.50 dB at ss and 4.57 dB at ff, and `wake` at ss
   settled on 18.9 dB. The revision above (hold to 19, SETTLE to 27) is the best of the three at
-  every corner, and is kept.
+  every corner, and was kept until the loops, their trims and TRST were removed (below).
+
+## Gain cells, self-referenced banks
+
+- **An upward coarse step left the chain dead.** In the whole macro with its sequencer (`coarse_step`,
+  code 35 to 36, cell 1 from A = 2 to 4, 2 MHz echo) the gain changed by -64.4, -94.2 and
+  -21.7 dB across the step at tt, ss and ff on the extracted cells, and by -15.2 dB at tt on the
+  schematic, while the output DC that `offset_after_step` reads stayed under 7 mV because the
+  output carried almost nothing. A probe of the schematic run at tt with the trims and the
+  inter-cell nodes saved shows the mechanism. Before the step cell 2's trim gate already sat at
+  1.675 V, near the end of its range. During the 80 ns of SETTLE after the step the chain was
+  still in its switching transient (cell 2's input node at 1.05 V, cell 3's at 0.19 V and then
+  1.49 V), and cell 1's fast loop froze its trim there, at 0.80 V against 0.71 V before the step.
+  Cell 2's diode was then held about 20 mV low at its gate (0.783 against 0.803 V), cell 2's
+  units sank too little against its fixed bank, cell 2's trim ran to the rail (1.76 to 1.79 V)
+  without making up the difference, cell 3's diode starved (its gate at 1.10 to 1.23 V) and cell
+  3's fixed bank outweighed its units, so the string ends fell to 40 to 100 mV. No loop sees the
+  string ends' level, and the slow loops do not move the trims back within 1 us. This is the
+  second DC state that the wake-up showed at ss, reached from a step at every corner.
+- **Fix: each cell returns its own input's DC.** The fixed banks, the trims, both loop
+  amplifiers of every cell and the sequencer's TRST are gone. Replicas of the switched units
+  (a quarter of a unit in the PMOS cell, half a unit in the NMOS cell) conduct with their units
+  and feed a cascoded mirror of the other polarity, whose copy into the bank is (A - 1) times
+  the diode current at every setting. A res_high_po and MIM filter after that mirror (77 kHz in
+  the PMOS cell, about 90 kHz in the NMOS cell, at tt) keeps the echo out of the bank, and a
+  switch driven by SETTLE shorts its resistor while the input is blanked. A cell's output DC is
+  then its diode's current, so the chain's DC is feed-forward with one solution. On the cells'
+  block benches (schematic) the output DC is within 2.2 % of the input DC at A = 1, 2 and 4 at
+  every corner.
+- **The first filter of the PMOS cell drifted once drawn.** It had 34 resistor segments
+  (1.55 MOhm) and 1 pF. On the schematic the bank was within 0.5 % of its final current 1 us
+  after SETTLE fell, but on the extracted cell it was 14 % off after a change from A = 1 to 2
+  and 1.4 % after 2 to 4 at tt (22 and 1.8 % at ss), and in the whole macro the gain dipped by
+  up to 8 dB after READY, the step from 35 to 36 read -0.17, -8.9 and +0.05 dB at tt, ss and ff,
+  and the output DC after wake-up read 84 mV at ss (`signoff run`, extracted cells). The 33 inner
+  nodes of the resistor chain each carry a met2 track, about 0.3 pF in all, which SETTLE's short
+  does not reach: they keep their old level through SETTLE and then pull the bank gate towards
+  it over microseconds. Moving those tracks among the quiet shared nets changed nothing (16.9 %
+  at tt). The filter now has 15 segments (0.68 MOhm) and two MIM capacitors of 26 by 26 um
+  (2.4 pF): at tt the bank is then within 0.04 % after 2 to 4 and 1.3 % after 1 to 2 (extracted,
+  `signoff sim signoff/dulcet_echo.toml gain_cell_p`). In the whole macro with both cells extracted the
+  step from 35 to 36 then reads +0.85, -0.03 and +0.76 dB at tt, ss and ff, and the output DC
+  after wake-up 14.8 mV at tt and 24.7 mV at ss (`signoff sim signoff/dulcet_echo.toml coarse_step
+  wake_dc`, on the tree before its commit). Why the step at ss does not gain was not found.
+- **A change from A = 1 to 2 needs more than 80 ns of SETTLE.** At A = 1 the PMOS cell's mirror
+  carries nothing and its gate falls below threshold, so the next step must first slew the
+  filter capacitor. With 2.4 pF the bank was 3.7 % off at tt and 20 % at ss when an 80 ns SETTLE
+  fell. SETTLE after a coarse change now lasts 6 of FAST's 8 clocks (120 ns), which leaves
+  1.7 % at tt, 11 % at ss and 0.2 % at ff; the steps that take cell 1 or cell 3 from A = 1 to 2
+  (codes 29 to 30 and 5 to 6) therefore still settle slowly at ss, and are listed in
+  `signoff/pending`. A small standing current in the mirror, as the NMOS cell has, is the next
+  step.
+- **The SETTLE switch was too weak at ss.** A plain nfet_01v8 of W = 0.5 left the PMOS cell's bank
+  40 % off at ss when SETTLE fell, and lvt NMOS switches of W = 1 and 2 left 1.2 % or had only
+  67 mV of overdrive at the node's 0.84 V. In the NMOS cell, whose node sits a Vsg below AVDD, a
+  regular-threshold PMOS switch barely turned on at ss (18.5 % error). Both cells use a
+  transmission gate or an lvt PMOS with a local inverter for SETTLE's complement, and the NMOS
+  cell a half-size dummy that takes back the switch's charge.
+- **Quarter-size NMOS replicas copied 5 to 11 % low.** A 3.5 um finger against the unit's 7 um
+  one read low over corners and temperature, which put the NMOS cell's output DC 19 % high at
+  A = 4. Its replicas are one unit finger each (half a unit), with a mirror of two bank units.
+  The PMOS cell's quarter replicas (one 2.7 um finger) read right. A scratch deck run without
+  signoff's `.spiceinit` had shown them 1 to 2 % low, and widening them to 2.75 um put the DC
+  5.1 % off under signoff, so the exact quarter was kept.
+- **An idle NMOS bank cost HD3 at A = 1.** With no current the bank's cascodes float on OUTP;
+  HD3 at A = 1 read -54.8 dBc at tt, and a keep-alive of 5 or 10 uA still left -40 and -54 dBc at
+  ff. The NMOS cell's mirror now carries a keep-alive of 20 uA from IBIAS units (40 uA in the
+  bank), which matched IBIAS sinks return at OUTP. Its cascode bias VBP runs at 40 uA through a
+  short resistor, because at 10 uA a coarse step kicked VBP by 0.1 V for about 500 ns.
+- **What the replicas cost.** They add gate load on INP and on the switched unit gates: the input
+  pole at A = 4 fell 12 to 15 % in the PMOS cell and 13 to 26 % in the NMOS cell (77 to 57 MHz at
+  ss), and the NMOS cell's gain error at 10 MHz grew from about 0.12 to 0.21 dB. A replica's
+  Vdsat is higher than a unit's, so it is now the PMOS cell's weakest device at A = 2 and 4 (the
+  cell's least margin is still the diode at A = 1, unchanged); the NMOS cell's mirror and bank
+  reach triode at the A = 4 signal extreme (its least margin -166 mV at ff against -142 before).
+  HD3 at A = 1 went from -61.1 to -61.6 dBc in the PMOS cell at tt, and from -58.2 to
+  -56.2 dBc in the NMOS cell at ff. The drawn cells grew to 250 by 473 um and 213 by 374 um.
 
 ## Benches
 
