@@ -21,7 +21,7 @@ xdut vinp vinn voutp voutn vref clk pd g0 g1 g2 g3 g4 g5 ready avdd 0 dvdd 0 dul
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(ready)
-tran 0.2n 1.6u
+tran 0.2n 2.4u
 meas tran t_ready when v(ready)=0.9 rise=1
 let t_ready_ns = (t_ready - 100n)*1e9
 print t_ready_ns

@@ -414,6 +414,11 @@ recorded attempts for the pending rows.
   step from 35 to 36 then reads +0.85, -0.03 and +0.76 dB at tt, ss and ff, and the output DC
   after wake-up 14.8 mV at tt and 24.7 mV at ss (`signoff sim signoff/dulcet_echo.toml coarse_step
   wake_dc`, on the tree before its commit). Why the step at ss does not gain was not found.
+- **The wake-up bench gave no value at ss.** In the clean-clone CI run of d1bdb41 the gain at
+  code 40 at ss dipped after READY (30.3 dB at 0.8 us) and was still rising at the end of the
+  1.6 us record (38.9 dB at 1.3 us), so its settle measurement refused to judge it. The record
+  now runs to 2.4 us; at tt and ff the same run read 820 ns. The dip is of the same kind as the
+  one that the first filter showed at every corner, and its cause at ss was not found.
 - **A change from A = 1 to 2 needs more than 80 ns of SETTLE.** At A = 1 the PMOS cell's mirror
   carries nothing and its gate falls below threshold, so the next step must first slew the
   filter capacitor. With 2.4 pF the bank was 3.7 % off at tt and 20 % at ss when an 80 ns SETTLE
