@@ -31,8 +31,9 @@ and runs the wake-up.
 The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`) on
 a clean clone of commit d1bdb41, with an empty HOME and PDK_ROOT unset; that run took about 55
 minutes for this configuration, over the 30 that CI aims at. Its wake-up bench gave no value at
-ss, where the gain was still rising at the end of its record; the record has since been made
-longer and that corner was not run again before this table was written. The two gain cells are simulated as extracted from their
+ss, where the gain was still rising at the end of its record. With the record made longer, a
+single run at ss (`signoff sim signoff/dulcet_echo.toml wake --corner ss`) reads 1300 ns and a
+final gain 1.21 dB from the code, both missed. The two gain cells are simulated as extracted from their
 drawn layouts (capacitance only); the other leaves are schematics with estimated wire loads, and
 the sequencer is its netlist of kit cells. signoff's table words every row "on the schematic".
 The model rows compare the real-number model with the same transistors, and the logic and flow

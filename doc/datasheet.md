@@ -203,7 +203,8 @@ out of reach yet.
   settles within 820 ns at tt and ff, 1.40 and 1.67 dB below 40 dB (the cells' loss at a gain of
   4), and the gain at code 20 after wake-up is within 1.13 to 1.45 dB. At ss the gain dips after
   READY and was still rising at the end of the 1.6 us record, so the wake-up bench gave no value
-  there. The record is now 2.4 us long.
+  there. With a 2.4 us record a single run at ss reads 1300 ns and a final gain 1.21 dB below
+  40 dB.
 - **Gain across a coarse step.** An upward coarse step that changes cell 1 or cell 2 now lands
   near the new gain at tt and ff (+0.85 and +0.76 dB from code 35 to 36), but at ss the gain does
   not rise (-0.03 dB). Steps that take cell 1 or cell 3 from a gain of 1 to 2 (codes 29 to 30 and

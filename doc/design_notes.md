@@ -417,7 +417,8 @@ recorded attempts for the pending rows.
 - **The wake-up bench gave no value at ss.** In the clean-clone CI run of d1bdb41 the gain at
   code 40 at ss dipped after READY (30.3 dB at 0.8 us) and was still rising at the end of the
   1.6 us record (38.9 dB at 1.3 us), so its settle measurement refused to judge it. The record
-  now runs to 2.4 us; at tt and ff the same run read 820 ns. The dip is of the same kind as the
+  now runs to 2.4 us, and a single run at ss then reads 1300 ns with a final gain of 38.8 dB
+  (`signoff sim signoff/dulcet_echo.toml wake --corner ss`); at tt and ff the CI run read 820 ns. The dip is of the same kind as the
   one that the first filter showed at every corner, and its cause at ss was not found.
 - **A change from A = 1 to 2 needs more than 80 ns of SETTLE.** At A = 1 the PMOS cell's mirror
   carries nothing and its gate falls below threshold, so the next step must first slew the
