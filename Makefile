@@ -20,7 +20,7 @@ CORNER ?= tt
 GAIN ?= 40
 CORNERS := tt ss ff
 
-.PHONY: all build kit check-corner check-gain sim corners wake wake-mismatch coarse-steps crossings \
+.PHONY: all build kit check-corner check-gain sim corners wake wake-mismatch coarse-steps coarse-step-gains crossings \
 	layout extract pex-sim pictures test check own-tests rtl-test clean
 
 all: build
@@ -111,6 +111,12 @@ coarse-steps: build
 	$(PYTHON) runs/record.py build/runs/coarse_steps doc/runs/coarse_steps.md \
 		--command "make coarse-steps RUN_CORNERS=$(RUN_CORNERS) RUN_STEPS=$(RUN_STEPS) RUN_SAMPLES=$(RUN_SAMPLES)" \
 		--title "Coarse steps 35 to 36, 17 to 18 and 5 to 6, $(RUN_SAMPLES) mismatch samples"
+
+coarse-step-gains: build $(LAYOUTS)
+	signoff sim $(RUNS) coarse_step_cells --corner $(RUN_CORNERS) -j $(RUN_JOBS) --out build/runs/coarse_step_gains || true
+	$(PYTHON) runs/record.py build/runs/coarse_step_gains doc/runs/coarse_step_gains.md \
+		--command "make coarse-step-gains RUN_CORNERS=$(RUN_CORNERS)" \
+		--title "Coarse steps from 29 to 30 and from 5 to 6, cells extracted"
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 CROSSINGS := ss_hv,ff_lv,ss_lrc,ff_hrc

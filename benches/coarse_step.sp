@@ -12,10 +12,11 @@ dulcet-echo output DC and gain across a coarse gain step, 2 MHz echo at full sca
 
 * STEPS
 * Step 1 is 35 to 36 dB (cell 1 from 6 to 12 dB), step 2 is 17 to 18 dB (cell 2 from 0 to 6 dB),
-* step 3 is 5 to 6 dB (cell 3 from 0 to 6 dB). The code changes at 1.3 us. The gain is read over
-* the period before the change and over the period that ends 1.1 us after it.
+* step 3 is 5 to 6 dB (cell 3 from 0 to 6 dB), step 4 is 29 to 30 dB (cell 1 from 0 to 6 dB). The
+* code changes at 1.3 us. The gain is read over the period before the change and over the period
+* that ends 1.1 us after it.
 .param stepno={step}
-.param from={35 - 18*(stepno - 1) + 6*floor(stepno/3)} to={from + 1}
+.param from={stepno == 1 ? 35 : stepno == 2 ? 17 : stepno == 3 ? 5 : 29} to={from + 1}
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
