@@ -18,9 +18,9 @@ module dulcet_ctrl (
 );
 
   localparam int CLAMP_CYCLES = 30;
-  localparam int FAST_CYCLES = 8;
+  localparam int FAST_CYCLES = 10;
   localparam int SETTLE_CYCLES = 25;      // after EN, so SETTLE falls 27 clocks after PD release
-  localparam int STEP_SETTLE_CYCLES = 6;  // first clocks of FAST after a coarse step
+  localparam int STEP_SETTLE_CYCLES = 8;  // first clocks of FAST after a coarse step
   localparam logic [5:0] MAX_GAIN = 6'd40;
 
   // SYNCHRONISER

@@ -118,7 +118,7 @@ module dulcet_ctrl_tb;
       #1 check_code(code);
     end
 
-    // A coarse step raises FAST for eight clocks and SETTLE for the first six; a fine step
+    // A coarse step raises FAST for ten clocks and SETTLE for the first eight; a fine step
     // raises neither.
     @(posedge clk);
     #2 gain = 6'd17;
@@ -133,11 +133,11 @@ module dulcet_ctrl_tb;
         if (settle) begin
           settle_clocks++;
           if (!fast) fail("SETTLE high without FAST");
-          if (fast_clocks > 6) fail("SETTLE high in the last clocks of FAST");
+          if (fast_clocks > 8) fail("SETTLE high in the last clocks of FAST");
         end
       end
-      if (fast_clocks != 8) fail($sformatf("FAST high for %0d clocks after a coarse step", fast_clocks));
-      if (settle_clocks != 6) fail($sformatf("SETTLE high for %0d clocks after a coarse step", settle_clocks));
+      if (fast_clocks != 10) fail($sformatf("FAST high for %0d clocks after a coarse step", fast_clocks));
+      if (settle_clocks != 8) fail($sformatf("SETTLE high for %0d clocks after a coarse step", settle_clocks));
     end
     #2 gain = 6'd19;
     repeat (6) begin

@@ -102,17 +102,18 @@ C {lab_pin.sym} 500 360 0 0 {name=l31 lab=FASTB}
 C {lab_pin.sym} 500 400 0 1 {name=l32 lab=AVSS}
 C {lab_pin.sym} 500 460 0 0 {name=l33 lab=FAST}
 C {lab_pin.sym} 500 500 0 1 {name=l34 lab=AVDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 640 1 0 {name=MS3P L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 640 1 0 {name=MS3P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 660 0 0 {name=l35 lab=VINP}
 C {lab_pin.sym} 230 660 0 1 {name=l36 lab=GP}
 C {lab_pin.sym} 200 620 0 0 {name=l37 lab=AVDD}
 C {lab_pin.sym} 200 660 0 1 {name=l38 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 640 1 0 {name=MS3N L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 640 1 0 {name=MS3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 660 0 0 {name=l39 lab=VINN}
 C {lab_pin.sym} 530 660 0 1 {name=l40 lab=GN}
 C {lab_pin.sym} 500 620 0 0 {name=l41 lab=AVDD}
 C {lab_pin.sym} 500 660 0 1 {name=l42 lab=AVSS}
-T {always on; holds the common mode while FAST is high} 80 700 0 0 0.2 0.2 {}
+T {always on; holds the common mode while FAST is high. W=1 L=0.15, because at L=2
+the pair's tail lifted the blanked gates by 0.5 V at ss during wake-up} 80 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 380 1 0 {name=MS4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 480 1 0 {name=MS5 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 700 400 770 400 {lab=GP}

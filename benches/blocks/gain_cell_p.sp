@@ -7,14 +7,14 @@ vga_gain_cell_p block testbench, one PMOS cell into a stand-in of the NMOS cell'
 .param idc=105u tsig=150n tstep=20n
 
 * SUPPLIES AND CONTROL
-* D0 and D1 go from d0, d1 to d0b, d1b at tstep; SETTLE is high for 120 ns from tstep when sethi=1
+* D0 and D1 go from d0, d1 to d0b, d1b at tstep; SETTLE is high for 160 ns from tstep when sethi=1
 VDD AVDD 0 {vdd}
 VDDB AVDDB 0 {vdd}
 VD0 D0S 0 pwl(0 {d0*vdd} {tstep} {d0*vdd} {tstep+0.2n} {d0b*vdd})
 VD1 D1S 0 pwl(0 {d1*vdd} {tstep} {d1*vdd} {tstep+0.2n} {d1b*vdd})
 VEN ENS 0 {en0*vdd}
 VENB ENBS 0 {(1-en0)*vdd}
-VSET SETS 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {sethi*vdd} {tstep+120n} {sethi*vdd} {tstep+120.2n} 0)
+VSET SETS 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {sethi*vdd} {tstep+160n} {sethi*vdd} {tstep+160.2n} 0)
 RD0 D0S D0 200
 RD1 D1S D1 200
 REN ENS EN 200
@@ -189,7 +189,7 @@ echo "hd3_dbc = $&worst_hd3"
 echo "dc_err_pct = $&worst_dc"
 
 * BANK AFTER A COARSE CHANGE
-* DC input; A = 2 to 4 and A = 1 to 2 at 20 ns from the settled point, SETTLE high for 120 ns.
+* DC input; A = 2 to 4 and A = 1 to 2 at 20 ns from the settled point, SETTLE high for 160 ns.
 * The units follow in a few ns, so the output error is the bank error. The A = 1 point holds
 * the mirror gate where the replicas' leakage leaves it, the worst start.
 alterparam mod = 0
@@ -213,7 +213,7 @@ foreach step 24 12
   reset
   tran 0.1n 1100n
   let il = i(vsop)
-  meas tran ifall find il at=140n
+  meas tran ifall find il at=180n
   meas tran ilate find il at=1100n
   let fall_pct = (ifall - ifinal)/ifinal*100
   let late_pct = (ilate - ifinal)/ifinal*100
