@@ -16,7 +16,7 @@ module dulcet_echo_model_tb;
   localparam int  MIN_PERIODS = 4;
   localparam int  MAX_PERIODS = 400;
   localparam int  WAKE_CLOCKS = 32;          // rising edges from PD release to READY
-  localparam int  FAST_CLOCKS = 8;
+  localparam int  FAST_CLOCKS = 10;
   localparam int  MAX_CODE = 40;
   localparam real TIME_LIMIT = 5e6;          // ns, beyond 72 windows of MAX_PERIODS
 
