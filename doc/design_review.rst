@@ -68,7 +68,7 @@ First review
      - tt, mismatch, 35 to 36 dB: the upstream offset doubles and the output steps by about
        0.12 V for microseconds.
      - serious
-     - FAST for 8 clocks after any change of the coarse bits.
+     - FAST for 10 clocks after any change of the coarse bits.
      - ``coarse_step`` bench at nominal (row ``offset_after_step``); *to come*: 12 samples,
        steps 35-36, 17-18 and 5-6.
    * - 9
@@ -263,3 +263,8 @@ Review of the second landing
      - serious
      - Self-referenced banks replace the loops, trims and TRST.
      - Row ``coarse_step_gain``; ``make coarse-steps``.
+   * - 37
+     - Steps 29 to 30 and 5 to 6 at ss: the gain fell up to 17.5 dB; wake-up took 1300 ns.
+     - serious
+     - Keep-alive in the PMOS mirrors, stronger input keepers, SETTLE 8 and FAST 10 clocks.
+     - ``make coarse-step-gains``; row ``wake``.

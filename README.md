@@ -100,14 +100,16 @@ make sweep-all               # all 41 codes on the model at tt, ss and ff, recor
 make flow                    # the sequencer through the stock OpenROAD flow into build/flow
 make wake-mismatch           # recorded runs, too long for CI, written to doc/runs
 make coarse-steps
+make coarse-step-gains       # the steps from 29 to 30 and 5 to 6 at tt, ss and ff, without mismatch
 make crossings
 make curves plots            # the datasheet's recorded curves and its plots
 ```
 
-The recorded runs take `RUN_CORNERS` (default `tt,ss,ff`), `RUN_STEPS` (coarse steps, default
-`1,2,3`), `RUN_SAMPLES` (mismatch samples of the coarse steps, 2 or more, default 12) and `RUN_JOBS` (cores,
-default 4), and each record names the command and commit that made it. One wake-up or coarse-step run of the whole macro with its sequencer takes 11 to 22
-minutes of one core, so the full sets (78 and 117 runs) were not run; what was run is in
+The recorded runs take `RUN_CORNERS` (default `tt,ss,ff`), `RUN_STEPS` (coarse steps 1 to 4,
+which are 35 to 36, 17 to 18, 5 to 6 and 29 to 30, default `1,2,3`), `RUN_SAMPLES` (mismatch
+samples of the coarse steps, 2 or more, default 12) and `RUN_JOBS` (cores, default 4), and each
+record names the command and commit that made it. One wake-up or coarse-step run of the whole
+macro with its sequencer takes 20 to 30 minutes of one core, so the full sets (78 and 117 runs) were not run; what was run is in
 `doc/runs` and the rest stays in `signoff/pending`.
 
 `make check` builds every generated source, runs `signoff run` on each configuration in

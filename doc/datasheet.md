@@ -199,18 +199,10 @@ out of reach yet.
 - **Noise.** In the noise bench's per-device shares at ss and 85 C (the CI run above, extracted
   core) the input stage gives 21.3 nV/rtHz and cell 1 17.0 against its budget of 10.5. In the
   kit's models nfet_01v8_lvt has a thermal noise factor of 1.5 to 1.7.
-- **Wake-up and the main function after wake-up.** In the CI run above the gain at code 40
-  settles within 820 ns at tt and ff, 1.40 and 1.67 dB below 40 dB (the cells' loss at a gain of
-  4), and the gain at code 20 after wake-up is within 1.13 to 1.45 dB. At ss the gain dips after
-  READY and was still rising at the end of the 1.6 us record, so the wake-up bench gave no value
-  there. With a 2.4 us record a single run at ss reads 1300 ns and a final gain 1.21 dB below
-  40 dB.
-- **Gain across a coarse step.** An upward coarse step that changes cell 1 or cell 2 now lands
-  near the new gain at tt and ff (+0.85 and +0.76 dB from code 35 to 36), but at ss the gain does
-  not rise (-0.03 dB). Steps that take cell 1 or cell 3 from a gain of 1 to 2 (codes 29 to 30 and
-  5 to 6) are expected to settle slowly at ss, because the PMOS cell's bank is 11 % off its
-  current when SETTLE falls there. The row for the output DC after the step reads the DC alone,
-  and the gain row beside it reads the gain.
+- **Gain after wake-up and the main function.** The gain at code 40 settles within 820 ns of PD
+  release at every corner, but 1.39 to 1.67 dB below 40 dB (the cells' loss at a gain of 4), in
+  single runs of the wake bench on the tree of commit 3c2b859. In the CI run above the gain at
+  code 20 after wake-up is within 1.13 to 1.45 dB.
 - **Headroom.** The PMOS cells' cascoded diode does not fit inside its own source-gate voltage at
   168 uA and ff.
 
@@ -219,9 +211,15 @@ tested codes at every corner. In `make sweep-all` (commit 399e561, model) over a
 0.516 dB from 1 dB at ff against the project's 0.5 dB, which CI judges at tt (0.383 dB); the
 whole sweep is recorded under [Curves](#curves).
 
+Every upward coarse step that was run lands on its new gain at tt, ss and ff, read over the
+period that ends 1.1 us after the step: 35 to 36 in the CI row above, and 29 to 30 (+0.98, +0.93
+and +0.93 dB) and 5 to 6 (+0.84, +0.89 and +0.79 dB), the steps that take a PMOS cell from a gain
+of 1 to 2, in `doc/runs/coarse_step_gains.md` (`make coarse-step-gains`, commit 3c2b859). The step
+from 17 to 18 was not run on the present cells.
+
 Two recorded runs are incomplete. The wake-up with 12 mismatch samples was run at tt only
 (`doc/runs/wake_mismatch.md`), and the coarse steps with mismatch were not run, because each run
-of the whole macro with its sequencer takes 11 to 22 minutes of one core.
+of the whole macro with its sequencer takes 20 to 30 minutes of one core.
 
 ## Curves
 

@@ -413,21 +413,44 @@ recorded attempts for the pending rows.
   `signoff sim signoff/dulcet_echo.toml gain_cell_p`). In the whole macro with both cells extracted the
   step from 35 to 36 then reads +0.85, -0.03 and +0.76 dB at tt, ss and ff, and the output DC
   after wake-up 14.8 mV at tt and 24.7 mV at ss (`signoff sim signoff/dulcet_echo.toml coarse_step
-  wake_dc`, on the tree before its commit). Why the step at ss does not gain was not found.
+  wake_dc`, on the tree before its commit). The step at ss is the SETTLE time below.
 - **The wake-up bench gave no value at ss.** In the clean-clone CI run of d1bdb41 the gain at
   code 40 at ss dipped after READY (30.3 dB at 0.8 us) and was still rising at the end of the
-  1.6 us record (38.9 dB at 1.3 us), so its settle measurement refused to judge it. The record
-  now runs to 2.4 us, and a single run at ss then reads 1300 ns with a final gain of 38.8 dB
-  (`signoff sim signoff/dulcet_echo.toml wake --corner ss`); at tt and ff the CI run read 820 ns. The dip is of the same kind as the
-  one that the first filter showed at every corner, and its cause at ss was not found.
-- **A change from A = 1 to 2 needs more than 80 ns of SETTLE.** At A = 1 the PMOS cell's mirror
-  carries nothing and its gate falls below threshold, so the next step must first slew the
-  filter capacitor. With 2.4 pF the bank was 3.7 % off at tt and 20 % at ss when an 80 ns SETTLE
-  fell. SETTLE after a coarse change now lasts 6 of FAST's 8 clocks (120 ns), which leaves
-  1.7 % at tt, 11 % at ss and 0.2 % at ff; the steps that take cell 1 or cell 3 from A = 1 to 2
-  (codes 29 to 30 and 5 to 6) therefore still settle slowly at ss, and are listed in
-  `signoff/pending`. A small standing current in the mirror, as the NMOS cell has, is the next
-  step.
+  1.6 us record, so its settle measurement refused to judge it. With the record at 2.4 us a
+  single run read 1300 ns. A probe of the run with the inter-cell nodes saved showed the input
+  stage as the trigger: from 220 ns after PD release the pair's tail lifted the blanked input
+  gates from 0.90 to 1.45 V, which keepers of W = 0.42 and L = 2 could not hold, so the input
+  stage's output current was still moving (101.1 to 98.7 uA) when SETTLE fell and when READY
+  unblanked the input. Every held bank passes such a change on at A times its size, and cell 3's
+  output fell to 27 to 35 uA, below what the output stage's common-mode loop can take; cell 2's
+  filter (1.3 us) then set the recovery. The keepers are now W = 1 and L = 0.15: at ss the
+  wake-up reads 820 ns and the output DC after wake-up 9.7 mV (`signoff sim
+  signoff/dulcet_echo.toml wake wake_dc --corner ss`, with the first cut of the keep-alive
+  below, before commit 3c2b859).
+- **A change from A = 1 to 2 started from an idle mirror.** At A = 1 the PMOS cell's replicas
+  are off, so its mirror and bank gates sat at 0 V, and SETTLE only slewed the 2.4 pF filter part
+  of the way: in the whole macro the step from 29 to 30 read -2.96, -17.46 and -6.94 dB at tt, ss
+  and ff, and 5 to 6 read -3.68 dB at ss (`make coarse-step-gains`, commit f9c86ac). Each PMOS
+  cell's mirror now carries 5 uA from one VPB unit at every setting, as the NMOS cell's mirror
+  carries its own keep-alive. On the extracted cell at ss the bank is then 0.17 % off when SETTLE
+  falls after A = 1 to 2, against 11 % (`signoff sim signoff/dulcet_echo.toml gain_cell_p
+  --corner ss`). The first cut returned the bank's extra 20 uA at OUTP through four VPB units.
+  That cost the extracted cell 0.6 dB of HD3 at A = 1 at tt (-54.6 against -55.2 dBc) and the
+  model bench's cell 3 0.1 dB at A = 4, from the added devices and their wiring on the output
+  node. The four units now feed the bank's own drains below its cascodes (YBP, YBN), so the
+  output node is as before: -55.2 dBc and 11.674 dB at A = 4 against 11.679 dB without the
+  keep-alive, at tt. The keep-alive's bank and return still add noise at A = 1 (13.3 against
+  11.4 nV/rtHz at the cell's input at ss); the whole macro's noise at +40 dB is under Results.
+- **120 ns of SETTLE was too short at ss.** With the first cut of the keep-alive the step from 29
+  to 30 still read -6.46 dB at ss (+1.07 and +0.94 dB at tt and ff). After a coarse step each
+  cell's output DC swings while its bank follows, so the banks downstream must settle in turn,
+  and at ss cell 3's
+  mirror reached its level about 160 ns after the step, 40 ns after SETTLE had ended; its bank
+  then stayed 22 mV low and compressed cell 3 against the output stage, which cancelled the step
+  from 35 to 36 there. SETTLE now lasts 8 clocks after a coarse change and FAST 10 (160 and
+  200 ns): at ss the step from 35 to 36 read +0.87 dB and 29 to 30 +1.28 dB with the first cut
+  of the keep-alive. SETTLE 10 and FAST 12 read +0.88 and +1.34 dB and were not taken, because
+  they blank the input longer.
 - **The SETTLE switch was too weak at ss.** A plain nfet_01v8 of W = 0.5 left the PMOS cell's bank
   40 % off at ss when SETTLE fell, and lvt NMOS switches of W = 1 and 2 left 1.2 % or had only
   67 mV of overdrive at the node's 0.84 V. In the NMOS cell, whose node sits a Vsg below AVDD, a
