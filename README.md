@@ -30,9 +30,10 @@ and runs the wake-up.
 
 The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`) on
 a clean clone of commit c7c61f9, with an empty HOME and PDK_ROOT unset; the whole of `.ci/run`
-took 61 wall minutes and 429 processor minutes on 8 cores, over the 30 and 180 that CI aims at. The two gain cells are simulated as extracted from their
-drawn layouts (capacitance only); the other leaves are schematics with estimated wire loads, and
-the sequencer is its netlist of kit cells. signoff's table words every row "on the schematic".
+took 61 wall minutes and 429 processor minutes on 8 cores, over the 30 and 180 that CI aims at.
+The two gain cells are simulated as extracted from their drawn layouts (capacitance only); the
+other leaves are schematics with estimated wire loads, and the sequencer is its netlist of kit
+cells. signoff's table words every row "on the schematic".
 The model rows compare the real-number model with the same transistors, and the logic and flow
 rows come from the sequencer's RTL and its routed layout. Rows that are missed are listed with
 their reasons in `signoff/pending`, and the design notes (`doc/design_notes.md`) give the causes.
@@ -106,8 +107,8 @@ The recorded runs take `RUN_CORNERS` (default `tt,ss,ff`), `RUN_STEPS` (coarse s
 which are 35 to 36, 17 to 18, 5 to 6 and 29 to 30, default `1,2,3`), `RUN_SAMPLES` (mismatch
 samples of the coarse steps, 2 or more, default 12) and `RUN_JOBS` (cores, default 4), and each
 record names the command and commit that made it. One wake-up or coarse-step run of the whole
-macro with its sequencer takes 20 to 30 minutes of one core, so the full sets (78 and 117 runs) were not run; what was run is in
-`doc/runs` and the rest stays in `signoff/pending`.
+macro with its sequencer takes 20 to 30 minutes of one core, so the full sets (78 and 117 runs)
+were not run; what was run is in `doc/runs` and the rest stays in `signoff/pending`.
 
 `make check` builds every generated source, runs `signoff run` on each configuration in
 `signoff/`, runs the project's own tests and prints `signoff/pending`. `make corners` runs every

@@ -439,15 +439,17 @@ recorded attempts for the pending rows.
   model bench's cell 3 0.1 dB at A = 4, from the added devices and their wiring on the output
   node. The four units now feed the bank's own drains below its cascodes (YBP, YBN), so the
   output node is as before: -55.2 dBc and 11.674 dB at A = 4 against 11.679 dB without the
-  keep-alive, at tt. The keep-alive's bank and return still add noise at A = 1 (13.3 against
-  11.4 nV/rtHz at the cell's input at ss); the whole macro's noise at +40 dB is under Results.
+  keep-alive, at tt (`signoff sim signoff/dulcet_echo.toml gain_cell_p --corner tt`, extracted,
+  on the circuit of commit 3c2b859). The keep-alive's bank and return still add
+  noise at A = 1 (13.3 against 11.4 nV/rtHz at the cell's input at ss); the whole macro's noise
+  at +40 dB, ss and 85 C reads 28.70 nV/rtHz in the clean-clone CI run of c7c61f9 against 28.6
+  in that of d1bdb41.
 - **120 ns of SETTLE was too short at ss.** With the first cut of the keep-alive the step from 29
   to 30 still read -6.46 dB at ss (+1.07 and +0.94 dB at tt and ff). After a coarse step each
   cell's output DC swings while its bank follows, so the banks downstream must settle in turn,
-  and at ss cell 3's
-  mirror reached its level about 160 ns after the step, 40 ns after SETTLE had ended; its bank
-  then stayed 22 mV low and compressed cell 3 against the output stage, which cancelled the step
-  from 35 to 36 there. SETTLE now lasts 8 clocks after a coarse change and FAST 10 (160 and
+  and at ss cell 3's mirror reached its level about 160 ns after the step, 40 ns after SETTLE
+  had ended. Its bank then stayed 22 mV low and compressed cell 3 against the output stage,
+  which cancelled the step from 35 to 36 there. SETTLE now lasts 8 clocks after a coarse change and FAST 10 (160 and
   200 ns): at ss the step from 35 to 36 read +0.87 dB and 29 to 30 +1.28 dB with the first cut
   of the keep-alive. SETTLE 10 and FAST 12 read +0.88 and +1.34 dB and were not taken, because
   they blank the input longer.
