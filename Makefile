@@ -47,8 +47,10 @@ build/ctrl/dulcet_ctrl.v: rtl/dulcet_ctrl.sv syn/kit_cells.sv syn/dulcet_ctrl.tc
 build/ctrl/dulcet_ctrl.cdl: build/ctrl/dulcet_ctrl.v syn/write_spice.tcl
 	LIBERTY=$(LIBERTY) NETLIST=$< CDL=$@ openroad -no_init -exit syn/write_spice.tcl >build/ctrl/openroad.log 2>&1 || { tail build/ctrl/openroad.log; exit 1; }
 
+# Each net of the sequencer gets an estimate of its routed wire; signoff extracts the kit's cells that it
+# uses from their layouts (the configuration's [[cell]] entries).
 $(CTRL): build/ctrl/dulcet_ctrl.cdl syn/cdl_to_spice.py
-	$(PYTHON) syn/cdl_to_spice.py $< $(KIT_CELLS) $@
+	$(PYTHON) syn/cdl_to_spice.py $< $(KIT_CELLS) $(LIBERTY) $(FLOW_HOME)/platforms/sky130hd/setRC.tcl $@
 
 # DESIGN RUNS
 check-corner:

@@ -5,6 +5,8 @@ dulcet-echo power-down current with the clock running
 .include ../build/xschem/vga_gain_cell_p.spice
 .include ../build/xschem/vga_gain_cell_n.spice
 .include ../build/xschem/vga_output.spice
+* The sequencer as synthesised, each net with its estimated wire load; signoff puts the kit's cells as
+* extracted from the kit's own layouts in place of the copies that this netlist carries.
 .include ../build/ctrl/dulcet_ctrl.spice
 .include ../spice/dulcet_echo.spice
 .param vdd=1.8

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Turn OpenROAD's CDL of the sequencer into an ngspice subcircuit with its supplies as ports.
 
-The kit's cells that it uses are copied after it, so a deck parses a few dozen cells and not the
-whole library.
+Each net gets an estimate of its routed wire's capacitance to ground: the length that the kit's
+Liberty gives for its fanout in the default wire-load table, times the capacitance per micron of the
+layer on which the sky130hd platform estimates signal wires. The cells that it uses are copied after
+it from the kit's schematic library, so that a plain ngspice run parses a few dozen cells and not the
+whole library; signoff puts its own extraction of each kit cell's layout in their place.
+
+    cdl_to_spice.py IN.cdl CELLS.spice LIBERTY SETRC.tcl OUT.spice
 """
 import re
 import sys
@@ -59,13 +64,80 @@ def kit_cells(netlist, library, source):
     return "".join("\n".join(blocks[cell]) + "\n" for cell in used)
 
 
+# WIRE LOAD
+def wire_table(liberty_text):
+    """Fanout to length of the Liberty's default wire-load model, and its slope beyond the table."""
+    default = re.search(r'default_wire_load\s*:\s*"([^"]+)"', liberty_text)
+    if not default:
+        raise SystemExit("Liberty: no default_wire_load")
+    block = re.search(r'wire_load\s*\(\s*"' + re.escape(default.group(1)) + r'"\s*\)\s*\{([^}]*)\}', liberty_text)
+    if not block:
+        raise SystemExit(f"Liberty: no wire_load table {default.group(1)}")
+    lengths = {int(fanout): float(length) for fanout, length in
+               re.findall(r"fanout_length\s*\(\s*(\d+)\s*,\s*([\d.eE+-]+)\s*\)", block.group(1))}
+    slope = re.search(r"slope\s*:\s*([\d.eE+-]+)\s*;", block.group(1))
+    if not lengths or not slope:
+        raise SystemExit(f"Liberty: wire_load table {default.group(1)} has no fanout lengths or slope")
+    return lengths, float(slope.group(1))
+
+
+def signal_capacitance(setrc_text):
+    """Capacitance per micron in farads of the layer that the platform's set_wire_rc -signal names."""
+    layer = re.search(r"^\s*set_wire_rc\s+-signal\s+-layer\s+(\S+)", setrc_text, re.M)
+    if not layer:
+        raise SystemExit("setRC: no set_wire_rc -signal")
+    value = re.search(r"^\s*set_layer_rc\s+-layer\s+" + re.escape(layer.group(1)) + r"\s+-capacitance\s+([\d.eE+-]+)",
+                      setrc_text, re.M)
+    if not value:
+        raise SystemExit(f"setRC: no capacitance for layer {layer.group(1)}")
+    return float(value.group(1)) * 1e-12  # pF/um
+
+
+def wire_length(fanout, lengths, slope):
+    if fanout in lengths:
+        return lengths[fanout]
+    largest = max(lengths)
+    return lengths[largest] + slope * (fanout - largest)
+
+
+def wire_loads(netlist, lengths, slope, farad_per_um):
+    """One capacitor to VGND for each signal net with a fanout of one or more.
+
+    A net's fanout is its number of instance pins, and one for a port of the sequencer, less its driver.
+    """
+    lines = netlist.splitlines()
+    if not lines[1].startswith(".subckt ") or lines[-1] != ".ends":
+        raise SystemExit("wire loads: not one subcircuit")
+    ports = lines[1].split()[2:]
+    pins = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            for node in words[1:-1]:
+                pins[node] = pins.get(node, 0) + 1
+    for port in ports:
+        pins[port] = pins.get(port, 0) + 1
+    caps = []
+    for node in sorted(pins):
+        fanout = pins[node] - 1
+        if node in SUPPLIES or fanout < 1:
+            continue
+        farads = wire_length(fanout, lengths, slope) * farad_per_um
+        caps.append(f"Cwire_{node} {node} VGND {farads:.4g}")
+    if not caps:
+        raise SystemExit("no signal net for a wire load")
+    body = lines[:-1] + ["* ESTIMATED WIRE LOADS", *caps, lines[-1]]
+    return "\n".join(body) + "\n"
+
+
 def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: cdl_to_spice.py IN.cdl KIT_CELLS.spice OUT.spice")
-    source = Path(sys.argv[1])
+    if len(sys.argv) != 6:
+        raise SystemExit("usage: cdl_to_spice.py IN.cdl CELLS.spice LIBERTY SETRC.tcl OUT.spice")
+    source, library, liberty, setrc, out = (Path(arg) for arg in sys.argv[1:])
     netlist = convert(source.read_text(), source.name)
-    library = Path(sys.argv[2])
-    Path(sys.argv[3]).write_text(netlist + "\n* CELLS COPIED FROM THE KIT\n" + kit_cells(netlist, library, source.name))
+    lengths, slope = wire_table(liberty.read_text())
+    netlist = wire_loads(netlist, lengths, slope, signal_capacitance(setrc.read_text()))
+    out.write_text(netlist + "\n* CELLS COPIED FROM THE KIT\n" + kit_cells(netlist, library, source.name))
 
 
 if __name__ == "__main__":
