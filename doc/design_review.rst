@@ -268,3 +268,9 @@ Review of the second landing
      - serious
      - Keep-alive in the PMOS mirrors, stronger input keepers, SETTLE 8 and FAST 10 clocks.
      - ``make coarse-step-gains``; row ``wake``.
+   * - 38
+     - Power-down at ff with the sequencer's kit cells extracted: 7.79 uA; the free clock
+       switched four cells.
+     - serious
+     - PD holds the clock input high through a kit OR gate.
+     - Rows ``pd_current`` and ``ctrl_pd_current``.

@@ -514,6 +514,7 @@ NETLISTS = {
     "gain": CORE, "tran": CORE, "noise": CORE, "dcop": CORE, "headroom": CORE, "cm_step": CORE,
     "loop_vi": CORE, "loop_cmfb": CORE,
     "pd": MACRO, "wake": MACRO, "func": MACRO, "wake_dc": MACRO, "coarse_step": MACRO,
+    "ctrl_pd": "sequencer",
     "loop_bias": "schematic", "startup": "schematic", "input_stage": "schematic", "output_stage": "schematic",
     "gain_cell_p": "extracted cell", "gain_cell_n": "extracted cell",
     "model": "model", "logic": "RTL", "flow": "routed netlist",

@@ -7,8 +7,8 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # SOURCES
-# ORFS's slang frontend defines SYNTHESIS and finds the clock-gating cell in the Liberty that it has read,
-# so the black-box declaration that the project's own synthesis reads is left out.
+# ORFS's slang frontend defines SYNTHESIS and finds the clock-gating cell and the OR gate in the Liberty that it
+# has read, so the black-box declarations that the project's own synthesis reads are left out.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/dulcet_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/dulcet_ctrl.sdc

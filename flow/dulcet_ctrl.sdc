@@ -27,6 +27,10 @@ set_input_delay -clock clk -min 0.5 $gain_ports
 # synchroniser sees it.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports PD]
 set_false_path -hold -from [get_ports PD]
+# PD also holds the clock input high through the clock-stop gate. Neither its release (the clock stays high
+# until CLK falls) nor its rise (a rising edge while every register is in reset) needs a time, so that path
+# into the clock tree is not timed.
+set_false_path -from [get_ports PD] -through [get_pins clock_stop.stop_cell/B]
 
 # OUTPUTS
 # The analog core samples nothing, so an output only has to settle within half a period.

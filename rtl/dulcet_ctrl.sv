@@ -23,12 +23,31 @@ module dulcet_ctrl (
   localparam int STEP_SETTLE_CYCLES = 8;  // first clocks of FAST after a coarse step
   localparam logic [5:0] MAX_GAIN = 6'd40;
 
+  // RESET
+  // PD itself. always_comb runs once at time zero, after the registers wait on its edge, so in
+  // simulation PD held high from the start resets them as its level does in the circuit, where no
+  // clock edge comes while PD is high.
+  logic pd_reset;
+
+  always_comb pd_reset = PD;
+
+  // CLOCK STOP
+  // PD holds the free clock high, so no cell switches with CLK in power-down. Release leaves it high
+  // until CLK next falls, so the synchroniser's first edge is the first rising edge of CLK after it.
+  logic free_clk;
+
+  dulcet_clock_stop clock_stop (
+      .CLK (CLK),
+      .STOP(PD),
+      .SCLK(free_clk)
+  );
+
   // SYNCHRONISER
   // Runs on the free clock, so PD release is seen while the rest is gated off.
   logic sync_first, sync_second;
 
-  always_ff @(posedge CLK or posedge PD) begin
-    if (PD) begin
+  always_ff @(posedge free_clk or posedge pd_reset) begin
+    if (pd_reset) begin
       sync_first  <= 1'b0;
       sync_second <= 1'b0;
       ENB         <= 1'b1;
@@ -45,7 +64,7 @@ module dulcet_ctrl (
   logic gated_clk;
 
   dulcet_clock_gate clock_gate (
-      .CLK (CLK),
+      .CLK (free_clk),
       .GATE(sync_second),
       .GCLK(gated_clk)
   );
@@ -101,8 +120,8 @@ module dulcet_ctrl (
                    || (fast_count_next > 4'(FAST_CYCLES - STEP_SETTLE_CYCLES));
   end
 
-  always_ff @(posedge gated_clk or posedge PD) begin
-    if (PD) begin
+  always_ff @(posedge gated_clk or posedge pd_reset) begin
+    if (pd_reset) begin
       gain_sampled <= '0;
       clamp_count  <= '0;
       fast_count   <= '0;
@@ -152,6 +171,26 @@ module dulcet_clock_gate (
   end
 
   assign GCLK = CLK & enable_latched;
+`endif
+
+endmodule
+
+// Clock stop: the kit's OR gate in synthesis, held high by STOP; CLK on the input beside the supply,
+// so the gate's inner node stays charged while STOP is high.
+module dulcet_clock_stop (
+    input  logic CLK,
+    input  logic STOP,
+    output logic SCLK
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__or2_1 stop_cell (
+      .A(CLK),
+      .B(STOP),
+      .X(SCLK)
+  );
+`else
+  assign SCLK = CLK | STOP;
 `endif
 
 endmodule

@@ -159,7 +159,7 @@ curves.
 | `layout/` | the script that draws the two gain cells, their floor plans and the picture script |
 | `runs/` | the configuration of the recorded runs and the script that writes `doc/runs` |
 | `spice/dulcet_echo.spice` | the top level: `dulcet_echo`, its per-leaf-supply form and the analog core |
-| `rtl/dulcet_ctrl.sv`, `syn/` | the sequencer and its route to a SPICE netlist of kit cells |
+| `rtl/dulcet_ctrl.sv`, `syn/` | the sequencer and its route to a SPICE netlist of kit cells with estimated wire loads |
 | `model/` | the real-number SystemVerilog model of the macro around the sequencer |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and the script behind `make flow` |
 | `benches/` | signoff's benches; `benches/blocks/` holds the leaves' own benches, `benches/model/` the model bench, `benches/curves/` the datasheet's curves |

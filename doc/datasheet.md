@@ -79,9 +79,10 @@ centre the systematic error over the codes.
 
 ## Power-down and wake-up
 
-While PD is high the sequencer is held in reset and its clock is gated, every bias and resistor
-path of the analog leaves is open, the outputs are pulled to AVSS and READY is low. Only the
-sequencer's synchroniser and clock gate see the free-running clock.
+While PD is high the sequencer is held in reset, every bias and resistor path of the analog leaves
+is open, the outputs are pulled to AVSS and READY is low. PD also holds the sequencer's clock high
+at its input gate, so no cell switches with the free-running clock; on release the clock stays high
+until CLK next falls, so the synchroniser's first edge is the first rising edge of CLK after it.
 
 On PD release the synchroniser raises EN, which starts the bias generator and the leaves. CLAMP
 then holds the outputs at the common mode and FAST blanks the input and runs the offset servo fast.
@@ -121,7 +122,9 @@ review's cases. The Netlist column says what each row simulates:
   layouts (capacitance only) and the other leaves as schematics with estimated wire loads, driven
   from the static control levels of the sequencer's decode.
 - **extracted core, sequencer**: the whole macro, the same core with the sequencer as its netlist
-  of sky130_fd_sc_hd cells.
+  of sky130_fd_sc_hd cells, each extracted from the kit's own layout, and a wire load on each of its
+  nets for its fanout.
+- **sequencer**: the sequencer alone, as in the whole macro, in its own bench.
 - **schematic**: one leaf as its schematic, in its own bench.
 - **extracted cell**: one gain cell extracted from its layout, in its own bench.
 - **model**, **RTL** and **routed netlist**: the real-number model, the sequencer's RTL in Icarus,

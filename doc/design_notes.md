@@ -22,6 +22,28 @@ probe with current meters between the leaves for the gain and HD3 notes.
   parameter such as `{vdd}`. AC and noise benches therefore drive the analog core
   (`dulcet_echo_core`) from static control levels equal to the sequencer's decode, and the
   sequencer's netlist acts in every transient.
+- **Power-down current at ff was 7.79 uA once the kit cells carried their junctions.** The
+  sequencer's netlist was the kit's schematic cell netlists, whose transistors have no drain or
+  source areas, and its nets had no wire; `pd` read 4.92 uA (clean-clone CI run of c7c61f9). Each
+  net now carries the Liberty's wire-load length for its fanout at the platform's signal-layer
+  capacitance; these average 7.1 fF against 2.4 fF for the nets of the routed flow's extraction
+  (`make flow`, 6_final.spef, on the fix below), so the estimate errs high. With
+  every kit cell extracted from the kit's own layout by signoff and a wire load on each net, `pd`
+  read 7.79 uA at ff (AVDD 1.85, DVDD 5.95) and the sequencer alone (`ctrl_pd`) 4.69 to 5.93 uA
+  (signoff sim at 3adbcb4). With the clock held the sequencer drew 0.014 uA at ff, so the DVDD
+  share was the free clock switching the two synchroniser registers, the ENB register and the
+  clock gate. Fix: a kit OR gate at the clock input, which PD holds high; its inner node stays
+  charged, and release leaves the clock high until CLK falls, so the first edge after release is
+  unchanged. `pd` now reads 1.86 uA at ff (DVDD 0.015) and `ctrl_pd` 0.0017 to 0.015 uA (signoff
+  sim at FIXREV, first attempt).
+- **With the clock stopped the registers never reset in Icarus.** A register's `posedge PD` saw no
+  edge when PD was high from time zero, and no clock edge came to run the reset branch, so every
+  output stayed unknown. The registers reset on a copy of PD made by `always_comb`, which runs once
+  at time zero after they wait on it.
+- **The flow hung in its final images.** `set_max_delay -from PD` timed PD through the clock-stop
+  gate into the clock tree, ending at a dummy load of CTS with no output net, and OpenROAD's
+  worst-path picture stopped there with GUI-0111. That path needs no time (PD's rise comes while
+  every register is in reset, and its release makes no edge), so the constraints leave it untimed.
 
 ## Gain
 
