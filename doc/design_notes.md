@@ -35,7 +35,7 @@ probe with current meters between the leaves for the gain and HD3 notes.
   clock gate. Fix: a kit OR gate at the clock input, which PD holds high; its inner node stays
   charged, and release leaves the clock high until CLK falls, so the first edge after release is
   unchanged. `pd` now reads 1.86 uA at ff (DVDD 0.015) and `ctrl_pd` 0.0017 to 0.015 uA (signoff
-  sim at FIXREV, first attempt).
+  sim on the tree of 7b23668, first attempt).
 - **With the clock stopped the registers never reset in Icarus.** A register's `posedge PD` saw no
   edge when PD was high from time zero, and no clock edge came to run the reset branch, so every
   output stayed unknown. The registers reset on a copy of PD made by `always_comb`, which runs once
