@@ -20,7 +20,7 @@ CORNER ?= tt
 GAIN ?= 40
 CORNERS := tt ss ff
 
-.PHONY: all build kit check-corner check-gain sim corners wake wake-mismatch coarse-steps coarse-step-gains crossings \
+.PHONY: all build kit check-corner check-gain sim corners wake wake-mismatch coarse-steps coarse-step-gains crossings loop-crossings \
 	layout extract pex-sim pictures test check own-tests rtl-test clean
 
 all: build
@@ -130,6 +130,12 @@ crossings: build
 	done
 	$(PYTHON) runs/record.py $(CROSSING_BENCHES:%=build/runs/crossings/%) doc/runs/crossings.md --command "make crossings" \
 		--title "Block benches at the crossings of supply, temperature, process and passives"
+
+# The input stage's feedback loop at every crossing, and fast and cold with low passives at both supply ends.
+loop-crossings: build $(LAYOUTS)
+	signoff sim $(RUNS) loop_vi --corner $(CROSSINGS),ff_cold_hv,ff_cold_lv -j $(RUN_JOBS) --out build/runs/loop_crossings || true
+	$(PYTHON) runs/record.py build/runs/loop_crossings doc/runs/loop_crossings.md --command "make loop-crossings" \
+		--title "Input stage feedback loop at the crossings, gain cells extracted"
 
 # The sequencer's testbench alone; signoff runs the same script as its logic bench.
 rtl-test:
