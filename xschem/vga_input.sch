@@ -332,15 +332,26 @@ C {lab_pin.sym} 2220 250 0 0 {name=l121 lab=IBIAS}
 C {lab_pin.sym} 2260 280 0 0 {name=l122 lab=AVSS}
 C {lab_pin.sym} 2260 250 0 1 {name=l123 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 250 0 0 {name=CXP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2740 220 0 0 {name=l240 lab=G1P}
+C {lab_pin.sym} 2740 220 0 0 {name=l240 lab=XP}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2740 170 0 0 {name=RXP L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2740 140 0 0 {name=l244 lab=G1P}
+C {lab_pin.sym} 2740 200 0 0 {name=l245 lab=XP}
+C {lab_pin.sym} 2720 170 0 0 {name=l246 lab=AVSS}
 C {lab_pin.sym} 2740 280 0 0 {name=l241 lab=S2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 250 0 0 {name=CXN model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2880 220 0 0 {name=l242 lab=G1N}
+C {lab_pin.sym} 2880 220 0 0 {name=l242 lab=XN}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2880 170 0 0 {name=RXN L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2880 140 0 0 {name=l247 lab=G1N}
+C {lab_pin.sym} 2880 200 0 0 {name=l248 lab=XN}
+C {lab_pin.sym} 2860 170 0 0 {name=l249 lab=AVSS}
 C {lab_pin.sym} 2880 280 0 0 {name=l243 lab=S2}
 T {1.4 pF from each gate to S2. A common-mode step moves G1 and S2
 together, and these supply S2's charge from the OTA instead of
 through M2 into cell 1: 0.76 uA peak without them at tt, 0.18 uA
-with them, for 10 mV in 1 ns. They cost a third of the loop gain} 2700 310 0 0 0.2 0.2 {}
+with them, for 10 mV in 1 ns. They cost a third of the loop gain.
+Each behind 250 Ohm (two units): a zero near 450 MHz that gives the
+differential loop 5 degrees at its crossing (ff, -20 C, low passives:
+44.3 to 49.5), while S2 follows G1 in common mode} 2700 310 0 0 0.2 0.2 {}
 T {M2 pair tail, 4.63 x IBIAS: equal to M5P + M5N at tt,
 so both pairs run at one current; wide for Vdsat
 near 0.1 V at 0.19 V} 2300 200 0 0 0.2 0.2 {}
