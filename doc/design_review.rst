@@ -274,3 +274,9 @@ Review of the second landing
      - serious
      - PD holds the clock input high through a kit OR gate.
      - Rows ``pd_current`` and ``ctrl_pd_current``.
+   * - 39
+     - Input stage loop at ss and ff, -20 C, low passives: 43.4 to 44.3 degrees; only tt, ss and
+       ff were run.
+     - minor
+     - 125 Ohm in series with each differential compensation capacitor.
+     - ``make loop-crossings``; row ``pm_vi_cold``.

@@ -349,9 +349,10 @@ T {1.4 pF from each gate to S2. A common-mode step moves G1 and S2
 together, and these supply S2's charge from the OTA instead of
 through M2 into cell 1: 0.76 uA peak without them at tt, 0.18 uA
 with them, for 10 mV in 1 ns. They cost a third of the loop gain.
-Each behind 250 Ohm (two units): a zero near 450 MHz that gives the
-differential loop 5 degrees at its crossing (ff, -20 C, low passives:
-44.3 to 49.5), while S2 follows G1 in common mode} 2700 310 0 0 0.2 0.2 {}
+Each behind 125 Ohm (one unit): a zero near 900 MHz that gives the
+differential loop 2.5 degrees at its crossing (ff, -20 C, low passives:
+44.3 to 47.0), while S2 follows G1 in common mode; 250 Ohm gave 5 degrees
+but cost the stage's HD3 at ss 0.09 dB} 2700 310 0 0 0.2 0.2 {}
 T {M2 pair tail, 4.63 x IBIAS: equal to M5P + M5N at tt,
 so both pairs run at one current; wide for Vdsat
 near 0.1 V at 0.19 V} 2300 200 0 0 0.2 0.2 {}

@@ -100,6 +100,7 @@ make wake-mismatch           # recorded runs, too long for CI, written to doc/ru
 make coarse-steps
 make coarse-step-gains       # the steps from 29 to 30 and 5 to 6 at tt, ss and ff, without mismatch
 make crossings
+make loop-crossings          # the input stage's loop at every crossing and fast and cold with low passives
 make curves plots            # the datasheet's recorded curves and its plots
 ```
 

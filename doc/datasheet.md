@@ -183,6 +183,11 @@ Figures are from signoff's table of the clean-clone CI run of commit c7c61f9.
 | Model: largest departure of a 1 dB step from 1 dB over codes 0 to 40 | project | at most 0.5 | 0.3605 | 0.3605 | dB | tt | model | met |
 <!-- END rows -->
 
+The input stage's feedback loop is also run at the crossings of the ranges and at ff, -20 C with
+low passives at both supply ends (`make loop-crossings`, `doc/runs/loop_crossings.md`, commit
+97e7606, extracted gain cells): its phase margin is 45.6 degrees at worst, in common mode at ss,
+1.89 V, -20 C with high passives.
+
 ### Rows that are missed
 
 The following rows are missed, and each stands in the pending list with its cause. None is marked

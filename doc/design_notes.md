@@ -212,6 +212,20 @@ for the output stage's tap-to-load pole. Figures are from `benches/blocks/input_
   HD3 -58.2 dBc at ss and M5 at 30 mV at ss, 85 C. With 10.5 for cell 1 and 5 for the rest the
   macro would read about 24.3.
 
+- **The loop had 43.4 to 44.3 degrees fast or slow and cold with low passives.** `loop_vi` ran
+  only at tt, ss and ff. At ss_lrc (ss, 1.71 V, -20 C, low passives) and ff, -20 C with low
+  passives at 1.89 and 1.71 V the differential loop crossed at 120 to 126 MHz with 43.4, 44.3 and
+  44.3 degrees (`make loop-crossings` at f19bb09, extracted gain cells). The lag near the crossing
+  comes from poles above it, and the zero of RCP with CGP at 114 MHz already gives its lead.
+  Attempts: RCP at 10 units, +0.25 degrees but the common-mode loop at 42.1 at ss; CXP and CXN
+  at 28 um, the crossing 8 % lower but +0.1 degree, since the zero's share of the gate's load
+  fell; CXP and CXN each behind a resistor, which acts on the differential loop alone as S2
+  follows G1 in common mode. With 250 Ohm the margin rose 5 degrees but `hd3_input` at ss went
+  from -60.08 to -59.99 dBc; with 125 Ohm (one unit) it reads 45.8, 47.0 and 46.9 degrees there,
+  45.6 at worst over every crossing (common mode, ss at 1.89 V and -20 C with high passives) and
+  49.1 at worst at tt, ss and ff, with `hd3_input` at ss -60.04 dBc (`make loop-crossings` at
+  97e7606; `signoff sim input_stage` at tt and ss). The crossings' HD3 records were not run again.
+
 ## PMOS gain cell, first cut
 
 Figures are from `benches/blocks/gain_cell_p.sp` through `signoff sim` (schematic), with a copy
