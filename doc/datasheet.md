@@ -202,8 +202,8 @@ out of reach yet.
   unit reach triode at the current peak, and the diode's nonlinear gate charge adds distortion.
   The NMOS cell's HD3 is set by the capacitance on its output. The input stage and the output
   stage each meet their own -60 dBc at the three corners, but at two crossings of the ranges (fast,
-  hot and 1.71 V, and slow, cold with low passives) the input stage reads -57.8 and -58.7 dBc
-  (`doc/runs/crossings.md`).
+  hot and 1.71 V, and slow, cold with low passives) the input stage reads -57.8 and -58.5 dBc
+  (`signoff sim input_stage` at the crossings, commit 7150620, schematic).
 - **Noise.** In the noise bench's per-device shares at ss and 85 C (the CI run above, extracted
   core) the input stage gives 21.3 nV/rtHz and cell 1 17.1 against its budget of 10.5. In the
   kit's models nfet_01v8_lvt has a thermal noise factor of 1.5 to 1.7.

@@ -224,7 +224,10 @@ for the output stage's tap-to-load pole. Figures are from `benches/blocks/input_
   from -60.08 to -59.99 dBc; with 125 Ohm (one unit) it reads 45.8, 47.0 and 46.9 degrees there,
   45.6 at worst over every crossing (common mode, ss at 1.89 V and -20 C with high passives) and
   49.1 at worst at tt, ss and ff, with `hd3_input` at ss -60.04 dBc (`make loop-crossings` at
-  97e7606; `signoff sim input_stage` at tt and ss). The crossings' HD3 records were not run again.
+  97e7606; `signoff sim input_stage` at tt and ss). At the four crossings `signoff sim
+  input_stage` on 7150620 reads the stage's HD3 at -57.8 dBc (fast, hot, 1.71 V) and -58.5 dBc
+  (slow, cold, low passives) where `doc/runs/crossings.md` has -57.8 and -58.7; that record was
+  not run again.
 
 ## PMOS gain cell, first cut
 
