@@ -29,8 +29,8 @@ and runs the wake-up.
 ## Results
 
 The table is signoff's `spec/table.md` from `.ci/run` (`signoff run signoff/dulcet_echo.toml`) on
-a clean clone of commit 7533a24, with an empty HOME and PDK_ROOT unset; the whole of `.ci/run`
-took 68 wall minutes and 444 processor minutes on 8 cores, over the 30 and 180 that CI aims at.
+a clean clone of commit 9c96c17, with an empty HOME and PDK_ROOT unset; the whole of `.ci/run`
+took 52 wall minutes and 361 processor minutes on 8 cores, over the 30 and 180 that CI aims at.
 The two gain cells are simulated as extracted from their drawn layouts (capacitance only); the
 other leaves are schematics with estimated wire loads, and the sequencer is its netlist of kit
 cells, each extracted from the kit's own layout, with an estimated wire load on each net.
@@ -44,22 +44,22 @@ wake-up sequence. The recorded runs in `doc/runs` name their own commands and co
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Absolute gain error at 10 MHz, codes 0, 10, 20, 30, 40 dB, with mismatch | at most 1 | 2.3966 | dB | ff sample 9 | 1.7771 | 2.3966 | missed on the schematic |
-| Absolute gain error at 10 MHz, stretch | at most 0.5 | 2.3966 | dB | ff sample 9 | 1.7771 | 2.3966 | missed on the schematic (stretch) |
-| Gain flatness from 2 to 15 MHz at +40 dB, with mismatch | at most 0.5 | 1.8647 | dB | ss sample 4 | 1.3727 | 1.8647 | missed on the schematic |
-| HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -39.312 | dBc | ff | -45.775 | -39.312 | missed on the schematic |
-| HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -39.312 | dBc | ff | -45.775 | -39.312 | missed on the schematic (stretch) |
-| Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 28.702 | nV/rtHz | ss temp=85 | 28.702 | 28.702 | missed on the schematic |
+| Absolute gain error at 10 MHz, codes 0, 10, 20, 30, 40 dB, with mismatch | at most 1 | 2.5555 | dB | ff sample 8 | 1.8279 | 2.5555 | missed on the schematic |
+| Absolute gain error at 10 MHz, stretch | at most 0.5 | 2.5555 | dB | ff sample 8 | 1.8279 | 2.5555 | missed on the schematic (stretch) |
+| Gain flatness from 2 to 15 MHz at +40 dB, with mismatch | at most 0.5 | 1.8298 | dB | ss sample 8 | 1.3767 | 1.8298 | missed on the schematic |
+| HD3 at 0.5 Vpp differential output and 5 MHz, codes 0 and 40 dB | at most -45 | -39.314 | dBc | ff | -45.778 | -39.314 | missed on the schematic |
+| HD3 at 0.5 Vpp differential output and 5 MHz, stretch | at most -55 | -39.314 | dBc | ff | -45.778 | -39.314 | missed on the schematic (stretch) |
+| Input-referred noise at +40 dB and 5 MHz (.noise) | at most 25 | 28.704 | nV/rtHz | ss temp=85 | 28.704 | 28.704 | missed on the schematic |
 | Supply power at +40 dB | at most 12 | 9.3269 | mW | tt | 9.3269 | 9.3269 | met on the schematic |
 | Power-down supply current, clock running | at most 5 | 1.868 | uA | ff | 1.868 | 1.868 | met on the schematic |
 | PD release to gain within 0.5 dB of final, with the sequencer | at most 1000 | 820 | ns | tt | 820 | 820 | met on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 1.2304 | dB | tt | 1.2304 | 1.2304 | missed on the schematic |
-| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 1.4577 | dB | ff | 1.1915 | 1.4577 | missed on the schematic |
-| Phase margin of the input stage feedback amplifier loop | at least 45 | 47.129 | deg | ff | 47.129 | 49.117 | met on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up, typical corner | at most 1 | 1.231 | dB | tt | 1.231 | 1.231 | missed on the schematic |
+| Whole macro with its sequencer: gain error at code 20 and 5 MHz after wake-up | at most 1 | 1.4582 | dB | ff | 1.1922 | 1.4582 | missed on the schematic |
+| Phase margin of the input stage feedback amplifier loop | at least 45 | 48.398 | deg | ss | 48.398 | 51.754 | met on the schematic |
 | Phase margin of the output common-mode feedback loop | at least 45 | 67.173 | deg | ff | 67.173 | 68.628 | met on the schematic |
 | Phase margin of the bias generator feedback loop | at least 45 | 73.378 | deg | ss | 73.378 | 77.119 | met on the schematic |
 | Bias generator start-up from all nodes at 0 V: PD release to 50 uA output within 5 percent | at most 400 | 84.247 | ns | ss | 51.542 | 84.247 | met on the schematic |
-| Real-number model against transistors: gain at 10 MHz, every tested code | at most 0.3 | 0.1554 | dB | ff | 0.0288 | 0.1554 | met on the schematic |
+| Real-number model against transistors: gain at 10 MHz, every tested code | at most 0.3 | 0.1554 | dB | ff | 0.0289 | 0.1554 | met on the schematic |
 | Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -69,19 +69,19 @@ wake-up sequence. The recorded runs in `doc/runs` name their own commands and co
 | Worst hold slack, fast corner, 5 percent derate | at least 0 | 0.1752 | ns | tt | 0.1752 | 0.1752 | met |
 | Icarus testbench of the sequencer over all 64 codes: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer alone in power-down with the clock running: DVDD current | at most 1 | 0.015121 | uA | ff | 0.0016865 | 0.015121 | met |
-| Gain at code 40 at the end of the wake-up run against 40 dB | at most 1 | 1.6688 | dB | ff | 1.3242 | 1.6688 | missed on the schematic |
+| Gain at code 40 at the end of the wake-up run against 40 dB | at most 1 | 1.6692 | dB | ff | 1.325 | 1.6692 | missed on the schematic |
 | Output common mode against AVDD/2 at codes 0 and 40 | at most 50 | 25.487 | mV | ff | 20.231 | 25.487 | met on the schematic |
-| Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 12.989 | % | tt sample 7 | 4.3785 | 12.989 | met on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.1958 | dB | ff | 1.9284 | 2.1958 | missed on the schematic |
-| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.2104 | dB | ff | 1.9238 | 2.2104 | missed on the schematic |
+| Every inter-cell diode current against 105 uA at codes 0 and 40, with mismatch | at most 25 | 15.72 | % | tt sample 5 | 2.7924 | 15.72 | met on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.85 V | at most 1 | 2.1977 | dB | ff | 1.9308 | 2.1977 | missed on the schematic |
+| Gain error at code 40 and 10 MHz, input common mode 0.95 V | at most 1 | 2.2123 | dB | ff | 1.927 | 2.2123 | missed on the schematic |
 | Share of R_in taken by its triode device, input common mode 0.85 to 0.95 V | at most 1 | 0.66767 | % | ss | 0.54625 | 0.66767 | met on the schematic |
-| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 14.729 | mV | ff | 9.9744 | 14.729 | met on the schematic |
+| Output DC within one period of a full-scale echo at 2 and 5 MHz, each at 0 and 90 degrees, from 55 ns after READY, code 40 | at most 50 | 14.728 | mV | ff | 9.9738 | 14.728 | met on the schematic |
 | Output DC with a 2 MHz full-scale echo after a coarse step from code 35 to 36 | at most 50 | 18.285 | mV | ff | 12.679 | 18.285 | met on the schematic |
-| Gain change across a coarse step from code 35 to 36 with a 2 MHz full-scale echo, read over the period that ends 1.1 us after the step, against +1 dB | at most 0.5 | 0.26334 | dB | ff | 0.12528 | 0.26334 | met on the schematic |
-| Least Vds - Vdsat of every saturated device of every leaf at both peaks of a full-scale echo, codes 0 and 40, input common mode 0.85 and 0.95 V | at least 50 | -221.78 | mV | ff | -221.78 | -50.224 | missed on the schematic |
-| Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 7.1474 | ns | ss | 6.7843 | 7.1474 | met on the schematic |
-| Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 18.842 | mV | tt | 16.249 | 18.842 | met on the schematic |
-| Input stage alone: HD3 of the V-to-I at 0.5 Vpp differential in and 5 MHz, input common mode 0.85 and 0.95 V, steady state | at most -60 | -60.082 | dBc | ss | -63.132 | -60.082 | met on the schematic |
+| Gain change across a coarse step from code 35 to 36 with a 2 MHz full-scale echo, read over the period that ends 1.1 us after the step, against +1 dB | at most 0.5 | 0.26334 | dB | ff | 0.12527 | 0.26334 | met on the schematic |
+| Least Vds - Vdsat of every saturated device of every leaf at both peaks of a full-scale echo, codes 0 and 40, input common mode 0.85 and 0.95 V | at least 50 | -221.78 | mV | ff | -221.78 | -50.227 | missed on the schematic |
+| Forced-node common mode after a 10 mV common-mode input step: settling to 1 percent | at most 100 | 7.1298 | ns | ss | 6.7912 | 7.1298 | met on the schematic |
+| Output common-mode disturbance from a 10 mV common-mode input step, code 40 | at most 50 | 18.753 | mV | tt | 16.169 | 18.753 | met on the schematic |
+| Input stage alone: HD3 of the V-to-I at 0.5 Vpp differential in and 5 MHz, input common mode 0.85 and 0.95 V, steady state | at most -60 | -60.036 | dBc | ss | -63.086 | -60.036 | met on the schematic |
 | PMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 | -53.646 | dBc | ff | -56.56 | -53.646 | missed |
 | NMOS gain cell alone: HD3 of its output current at 5 MHz and a modulation of 0.6, at A = 1, 2 and 4, steady state | at most -60 | -50.823 | dBc | ff | -54.107 | -50.823 | missed |
 | Output stage alone: HD3 at 5 MHz with the string ends at VOCM +/- 0.22 V (tap 0) and at 0.5 Vpp out (tap 5), steady state | at most -60 | -70.07 | dBc | ss | -71.033 | -70.07 | met on the schematic |

@@ -227,7 +227,11 @@ for the output stage's tap-to-load pole. Figures are from `benches/blocks/input_
   97e7606; `signoff sim input_stage` at tt and ss). At the four crossings `signoff sim
   input_stage` on 7150620 reads the stage's HD3 at -57.8 dBc (fast, hot, 1.71 V) and -58.5 dBc
   (slow, cold, low passives) where `doc/runs/crossings.md` has -57.8 and -58.7; that record was
-  not run again.
+  not run again. In the clean-clone CI run of 9c96c17 the gain error with 12 mismatch samples
+  reads 1.83 to 2.56 dB (ff sample 8) against 1.78 to 2.40 (ff sample 9) in that of 7533a24,
+  while without mismatch it moved from 2.206 to 2.208 dB at ff (`signoff sim gain --samples 0`
+  on d89de6f and 7150620); flatness reads 1.38 to 1.83 dB against 1.37 to 1.86, noise 28.70 and
+  HD3 -39.31 dBc as before.
 
 ## PMOS gain cell, first cut
 
