@@ -335,14 +335,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 250 0 0 {name=CXP model=cap_mim_m3_1 W=26
 C {lab_pin.sym} 2740 220 0 0 {name=l240 lab=XP}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2740 170 0 0 {name=RXP L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2740 140 0 0 {name=l244 lab=G1P}
-C {lab_pin.sym} 2740 200 0 0 {name=l245 lab=XP}
 C {lab_pin.sym} 2720 170 0 0 {name=l246 lab=AVSS}
 C {lab_pin.sym} 2740 280 0 0 {name=l241 lab=S2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 250 0 0 {name=CXN model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2880 220 0 0 {name=l242 lab=XN}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2880 170 0 0 {name=RXN L=0.92 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2880 140 0 0 {name=l247 lab=G1N}
-C {lab_pin.sym} 2880 200 0 0 {name=l248 lab=XN}
 C {lab_pin.sym} 2860 170 0 0 {name=l249 lab=AVSS}
 C {lab_pin.sym} 2880 280 0 0 {name=l243 lab=S2}
 T {1.4 pF from each gate to S2. A common-mode step moves G1 and S2
@@ -458,3 +456,5 @@ C {lab_pin.sym} 1080 -180 0 0 {name=l156 lab=DP}
 C {lab_pin.sym} 2920 -180 0 1 {name=l157 lab=DN}
 C {lab_pin.sym} 1240 -10 0 1 {name=l158 lab=TAILP}
 C {lab_pin.sym} 2760 -10 0 0 {name=l159 lab=TAILN}
+N 2740 200 2740 220 {lab=XP}
+N 2880 200 2880 220 {lab=XN}
